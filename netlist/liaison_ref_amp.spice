@@ -2,8 +2,8 @@
 .subckt liaison_ref_amp vdd vss na nb vg x
 
 * tail, two copies of M5 so that it tracks the core current
-XMT1 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT1 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMT2 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * native input pair, 32 um2 each for offset; nb drives x so the loop is negative through node B
 XMIA m na tail vss sky130_fd_pr__nfet_05v0_nvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,9 +24,9 @@ XMO5 vg x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=6 ad=3.77 as=3.77 pd=26.58 
 XMO6 vg x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=6 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * sink, three copies of M5
-XMS1 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS2 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMS3 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS1 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS2 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS3 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller capacitor and nulling resistor
 XCC x z sky130_fd_pr__cap_mim_m3_1 w=87 l=87
