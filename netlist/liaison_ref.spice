@@ -1,9 +1,14 @@
 * liaison_ref: the four leaves wired, with estimated wire loads
 * liaison_ref_split breaks the gate line between the amplifier's output and the core for the loop bench.
+.include liaison_ref_core.spice
+.include liaison_ref_amp.spice
+.include liaison_ref_startup.spice
+.include liaison_ref_pd.spice
+
 .subckt liaison_ref_split vdd vss pd vref vg_amp vg_core
 Xcore vdd vss vg_core na nb vref liaison_ref_core
-Xamp vdd vss na nb vg_amp x liaison_ref_amp
-Xstartup vdd vss vg_core x na s pdh liaison_ref_startup
+Xamp vdd vss na nb vg_amp x k liaison_ref_amp
+Xstartup vdd vss vg_core x s pdh k liaison_ref_startup
 Xpd vdd vss pd pdh vg_core x vref na s liaison_ref_pd
 
 * wire loads, about 0.1 fF/um of metal over the estimated run
@@ -13,6 +18,7 @@ CWNA na vss 15f
 CWNB nb vss 15f
 CWREF vref vss 20f
 CWS s vss 5f
+CWK k vss 5f
 CWPDH pdh vss 20f
 .ends liaison_ref_split
 

@@ -1,12 +1,43 @@
-* liaison_ref_startup: current-limited injector on vg, released by a sense on na
-.subckt liaison_ref_startup vdd vss vg x na s pdh
+* liaison_ref_startup: current-limited injector on vg, released by a copy of the core current
+.subckt liaison_ref_startup vdd vss vg x s pdh k
 
-* weak pull-up, opened in power-down
-XMU p vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMUS s pdh p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Pull-up on s, six pfet_01v8_lvt of 0.42/20 in series: 60 to 220 nA over the corners, so it
+* flows through the released sense within the 0.3 uA start-up budget. Opened in power-down.
+XMU1 u1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU2 u2 vss u1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU3 u3 vss u2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU4 u4 vss u3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU5 u5 vss u4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMU6 pt vss u5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMUS s pdh pt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense on node A
-XMSE s na vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Core copy, a quarter of a mirror unit, into its own res_high_po string. V(c) is the copy
+* current times a resistor of the core's kind, so it rises with the core current and settles
+* near 0.9 V at every corner; the sense lets go at about 0.5 V, past half the settled current.
+XMC c vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=16 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XRS1 c c1 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS3 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS4 c3 c4 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS5 c4 c5 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS6 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS7 c6 c7 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS8 c7 c8 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS9 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS10 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS11 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS12 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS13 c12 c13 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS14 c13 c14 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS15 c14 c15 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS16 c15 c16 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS17 c16 c17 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS18 c17 c18 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS19 c18 c19 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRS20 c19 vss vss sky130_fd_pr__res_high_po w=0.35 l=155
+
+* sense, a long nfet_01v8_lvt so that hot corners let go nearer the settled current
+XMSE s c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * injector on vg, limited by its long channel
 XMI vg s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -15,5 +46,16 @@ XMI vg s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1
 XMBP sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMBN sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMX x sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Keep-alive bias for the second stage's extra sink, a stack like the pull-up into a diode.
+* It does not depend on the core current, so vg keeps a pull-down while the loop recovers.
+XMK1 k1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK2 k2 vss k1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK3 k3 vss k2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK4 k4 vss k3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK5 k5 vss k4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK6 kt vss k5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKS k pdh kt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKD k k vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends liaison_ref_startup

@@ -27,8 +27,8 @@ UNIT_L = 20
 
 # segment counts, centred in simulation
 R1_UNITS = 32
-R2_UNITS = 176
-R3_UNITS = 23
+R2_UNITS = 166
+R3_UNITS = 22
 
 
 def mos(name, drain, gate, source, body, model, w, l):
