@@ -21,6 +21,13 @@ POWER_DOWN_SHARE, POWER_DOWN_FLOOR = 0.05, 2e-9
 
 VREF = "v(vref)"
 SUPPLY = "i(vdd)"
+SUPPLY_VOLTAGE = "v(vdd)"
+BUFFERED_PD = "v(xref.xsplit.pdh)"
+
+# core nodes: M5's gate and drain, R2's top, and R1's foot on the M8 units
+NODE_A = "v(xref.xsplit.na)"
+NODE_B = "v(xref.xsplit.nb)"
+NODE_M8 = "v(xref.xsplit.xcore.n8)"
 
 
 class MeasureError(Exception):
@@ -147,30 +154,61 @@ def settled_value(time, value):
     return average(time, value, *flat_end(time, value)[0][[0, -1]])
 
 
-def entry_time(time, value, settled, start, band=BAND):
-    """Time at which the value last enters the band around settled and stays there, looking from start on."""
+def entry_time(time, value, settled, start, band=BAND, may_hold=False):
+    """Time at which the value last enters the band around settled and stays there, looking from start on.
+
+    With may_hold, a value that is inside the band at start is allowed, and one that never leaves it enters at start.
+    """
     times, values = window(time, value, start, time[-1])
     outside = np.abs(values - settled) > band
-    if not outside[0]:
+    if not outside[0] and not may_hold:
         raise MeasureError(f"the value is already within {band * 1e3:.4g} mV of {settled:.6g} V at {start:.6g} s, so there is nothing to settle")
     if outside[-1]:
         raise MeasureError(f"the value ends outside {band * 1e3:.4g} mV of {settled:.6g} V")
+    if not outside.any():
+        return float(start)
     last = int(np.flatnonzero(outside)[-1])
     edge = settled + math.copysign(band, values[last] - settled)
     share = (edge - values[last]) / (values[last + 1] - values[last])
     return float(times[last] + share * (times[last + 1] - times[last]))
 
 
-def settling_time(time, value, settled, event, limit=LIMIT, start=None):
-    """Seconds from event to the last entry into the band, at least 0; entry is sought from start (default: event)."""
+def ends_settled(time, value, settled, event, limit=LIMIT):
+    """Check that the run lasts twice the limit after event and ends flat, within the band of settled."""
     if time[-1] - event < 2 * limit:
         raise MeasureError(f"the run ends {(time[-1] - event) * 1e6:.6g} us after the event, less than twice the {limit * 1e6:.6g} us limit")
     times, values = flat_end(time, value)
     distance = float(np.abs(values - settled).max())
     if distance > BAND:
         raise MeasureError(f"the run ends {distance * 1e3:.4g} mV from the settled {settled:.6g} V, more than {BAND * 1e3:.4g} mV")
-    entry = entry_time(time, value, settled, event if start is None else start)
+
+
+def settling_time(time, value, settled, event, limit=LIMIT, start=None, may_hold=False):
+    """Seconds from event to the last entry into the band, at least 0; entry is sought from start (default: event)."""
+    ends_settled(time, value, settled, event, limit)
+    entry = entry_time(time, value, settled, event if start is None else start, may_hold=may_hold)
     return max(0.0, entry - event)
+
+
+def overshoot(time, value, settled, event, limit=LIMIT):
+    """Highest value from event to the end of the run, above settled; 0 when it never rises above."""
+    ends_settled(time, value, settled, event, limit)
+    values = window(time, value, event, time[-1])[1]
+    return max(0.0, float(values.max()) - settled)
+
+
+def last_fall(time, value, level):
+    """Time at which value last falls through level, a number or one value a sample."""
+    above = value - level > 0
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if not len(falls):
+        raise MeasureError("the signal never falls through its threshold")
+    if above[falls[-1] + 1:].any():
+        raise MeasureError(f"the signal rises through its threshold again after its last fall at {time[falls[-1]]:.6g} s")
+    index = int(falls[-1])
+    difference = value[index:index + 2] - np.broadcast_to(level, value.shape)[index:index + 2]
+    share = difference[0] / (difference[0] - difference[1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
 
 
 # Command line
@@ -190,8 +228,12 @@ def _wake(folder, args):
     release = read_marks(folder / "marks.txt", ["release"])["release"]
     wave = read_wave(folder / "wake.txt", args.max_step)
     time = wave["time"]
-    delay = settling_time(time, column(wave, VREF, "wake.txt"), settled, release, args.limit_us * 1e-6)
-    return {"wake_us": delay * 1e6}
+    vref = column(wave, VREF, "wake.txt")
+    limit = args.limit_us * 1e-6
+    return {
+        "wake_us": settling_time(time, vref, settled, release, limit) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, release, limit) * 1e3,
+    }
 
 
 def _ramp(folder, args):
@@ -203,6 +245,18 @@ def _ramp(folder, args):
     return {
         "wake_us": settling_time(time, vref, settled, marks["ramp_start"], limit) * 1e6,
         "after_ramp_us": settling_time(time, vref, settled, marks["ramp_end"], limit, start=marks["ramp_start"]) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, marks["ramp_start"], limit) * 1e3,
+    }
+
+
+def _startup(folder, args):
+    settled = _settled(folder, args)
+    start = read_marks(folder / "marks.txt", ["ramp_start"])["ramp_start"]
+    wave = read_wave(folder / "startup.txt", args.max_step)
+    time, vref = wave["time"], column(wave, VREF, "startup.txt")
+    return {
+        "vref_mv": settled_value(time, vref) * 1e3,
+        "overshoot_mv": overshoot(time, vref, settled, start, args.limit_us * 1e-6) * 1e3,
     }
 
 
@@ -221,7 +275,58 @@ def _supply(folder, args):
     return {"idd_ua": idd * 1e6, "ipd_ua": ipd * 1e6}
 
 
-COMMANDS = {"final": _final, "wake": _wake, "ramp": _ramp, "supply": _supply}
+def _pd_slow(folder, args):
+    settled = _settled(folder, args)
+    marks = read_marks(folder / "marks.txt", ["power_down_start", "power_down_stop", "fall_start"])
+    wave = read_wave(folder / "pd_slow.txt", args.max_step)
+    time, vref = wave["time"], column(wave, VREF, "pd_slow.txt")
+    limit = args.limit_us * 1e-6
+
+    # The Schmitt buffer trips hundreds of us into a 1 ms edge, so the wake-up runs from the last fall of its
+    # output through half the supply
+    buffered = column(wave, BUFFERED_PD, "pd_slow.txt")
+    release = last_fall(time, buffered, column(wave, SUPPLY_VOLTAGE, "pd_slow.txt") / 2)
+    if release < marks["fall_start"]:
+        raise MeasureError(f"the buffered pd last falls at {release:.6g} s, before the falling edge at {marks['fall_start']:.6g} s")
+
+    branch = column(wave, SUPPLY, "pd_slow.txt")
+    ipd = steady_current(time, branch, marks["power_down_start"], marks["power_down_stop"], POWER_DOWN_SHARE, POWER_DOWN_FLOOR)
+    return {
+        "wake_us": settling_time(time, vref, settled, release, limit) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, marks["fall_start"], limit) * 1e3,
+        "ipd_ua": ipd * 1e6,
+    }
+
+
+def _pd_pulse(folder, args):
+    settled = _settled(folder, args)
+    pulse_end = read_marks(folder / "marks.txt", ["pulse_end"])["pulse_end"]
+    wave = read_wave(folder / "pd_pulse.txt", args.max_step)
+    time, vref = wave["time"], column(wave, VREF, "pd_pulse.txt")
+    limit = args.limit_us * 1e-6
+
+    # A pulse that never moves V_REF out of the band wakes in no time
+    return {
+        "wake_us": settling_time(time, vref, settled, pulse_end, limit, may_hold=True) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, pulse_end, limit) * 1e3,
+    }
+
+
+def _spread(folder, args):
+    wave = read_wave(folder / "spread.txt", args.max_step)
+    time = wave["time"]
+    stop = time[-1]
+    gate, upper, lower = (column(wave, name, "spread.txt") for name in (NODE_A, NODE_B, NODE_M8))
+    return {
+        "idd_ua": steady_current(time, column(wave, SUPPLY, "spread.txt"), stop - FLAT_SPAN, stop, ENABLED_SHARE, ENABLED_FLOOR) * 1e6,
+        "vgs5_mv": settled_value(time, gate) * 1e3,
+        "dvgs_mv": settled_value(time, upper - lower) * 1e3,
+        "vref_mv": settled_value(time, column(wave, VREF, "spread.txt")) * 1e3,
+    }
+
+
+COMMANDS = {"final": _final, "wake": _wake, "ramp": _ramp, "startup": _startup, "supply": _supply,
+            "pd_slow": _pd_slow, "pd_pulse": _pd_pulse, "spread": _spread}
 
 
 def main(argv=None):

@@ -5,9 +5,10 @@
 XMT1 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMT2 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* native input pair, 32 um2 each for offset; nb drives x so the loop is negative through node B
-XMIA m na tail vss sky130_fd_pr__nfet_05v0_nvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIB x nb tail vss sky130_fd_pr__nfet_05v0_nvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Native input pair, 128 um2 each because an offset reaches V_REF about 3.3 times. W/L stays 0.5
+* to hold the crossover at the slow corner. nb drives x so the loop is negative through node B.
+XMIA m na tail vss sky130_fd_pr__nfet_05v0_nvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIB x nb tail vss sky130_fd_pr__nfet_05v0_nvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * mirror load, same current density as the output device so x sits at its gate voltage
 XMLA m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=6 ad=3.77 as=3.77 pd=26.58 ps=26.58

@@ -36,6 +36,9 @@ XRS18 c17 c18 vss sky130_fd_pr__res_high_po w=0.35 l=155
 XRS19 c18 c19 vss sky130_fd_pr__res_high_po w=0.35 l=155
 XRS20 c19 vss vss sky130_fd_pr__res_high_po w=0.35 l=155
 
+* c cleared in power-down, so that a short pd pulse cannot leave the sense on
+XMNC c pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * sense, a long nfet_01v8_lvt so that hot corners let go nearer the settled current
 XMSE s c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -204,6 +204,56 @@ def test_settling_before_a_later_event_is_zero():
     assert delay == pytest.approx(2.5e-6 * LN_250 - 10e-6, rel=0.02)
 
 
+# Overshoot
+
+def test_overshoot_is_the_peak_above_the_settled_run():
+    time, vref = wave("wave_overshoot.txt")
+    assert measure.overshoot(time, vref, settled(), event=10e-6) * 1e3 == pytest.approx(30, abs=0.01)
+    high = measure.settled_value(*wave("wave_settled_high.txt"))
+    assert measure.overshoot(time, vref, high, event=10e-6) * 1e3 == pytest.approx(28.5, abs=0.01)
+
+
+def test_no_overshoot_is_zero():
+    time, vref = wave("wave_exponential.txt")
+    assert measure.overshoot(time, vref, settled(), event=10e-6) * 1e3 == pytest.approx(0, abs=1e-3)
+    high = measure.settled_value(*wave("wave_settled_high.txt"))
+    assert measure.overshoot(time, vref, high, event=10e-6) == 0
+
+
+def test_overshoot_counts_from_the_event():
+    time, vref = wave("wave_early_peak.txt")
+    assert measure.overshoot(time, vref, settled(), event=0) * 1e3 == pytest.approx(20, abs=0.01)
+    assert measure.overshoot(time, vref, settled(), event=10e-6, limit=10e-6) * 1e3 == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [("wave_plateau_short.txt", "from the settled"), ("wave_late.txt", "twice")])
+def test_overshoot_of_an_unsettled_or_short_run_gives_nothing(case, message):
+    time, vref = wave(case)
+    event = 0 if case == "wave_plateau_short.txt" else 10e-6
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.overshoot(time, vref, settled(), event=event)
+
+
+def test_held_value_settles_at_the_event():
+    time, vref = wave("wave_pd_pulse_held.txt")
+    assert measure.settling_time(time, vref, settled(), event=200.2e-6, may_hold=True) == 0
+    with pytest.raises(measure.MeasureError, match="nothing to settle"):
+        measure.settling_time(time, vref, settled(), event=200.2e-6)
+
+
+def test_last_fall_skips_a_glitch():
+    data = measure.read_wave(CASES / "wave_pd_slow.txt")
+    release = measure.last_fall(data["time"], data["v(xref.xsplit.pdh)"], data["v(vdd)"] / 2)
+    assert release == pytest.approx(130e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, message", [([1.8, 1.8, 1.8], "never falls"), ([1.8, 0, 1.8], "rises"), ([0, 0, 0], "never falls")])
+def test_last_fall_needs_a_final_fall(levels, message):
+    time = np.array([0, 1e-6, 2e-6])
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.last_fall(time, np.array(levels, float), 0.9)
+
+
 # Currents
 
 def test_average_is_a_trapezoid():
@@ -253,7 +303,17 @@ def test_cli_wake(tmp_path):
     (tmp_path / "marks.txt").write_text("release 1e-05\n")
     code, out, _ = run_cli(tmp_path, "wake")
     assert code == 0
-    assert figures(out) == {"wake_us": pytest.approx(LN_250, rel=0.02)}
+    assert figures(out) == {"wake_us": pytest.approx(LN_250, rel=0.02), "overshoot_mv": pytest.approx(0, abs=1e-3)}
+
+
+def test_cli_wake_overshoot(tmp_path):
+    lay_out(tmp_path, settled="wave_settled_high.txt", wake="wave_overshoot.txt")
+    (tmp_path / "marks.txt").write_text("release 1e-05\n")
+    code, out, _ = run_cli(tmp_path, "wake")
+    assert code == 0
+    # the wave ends 1.5 mV below the settled run, so the band is left while the peak is above 3.5 mV
+    assert figures(out) == {"wake_us": pytest.approx(4 + math.sqrt(math.log(30 / 3.5)), rel=0.01),
+                            "overshoot_mv": pytest.approx(28.5, abs=0.01)}
 
 
 def test_cli_ramp(tmp_path):
@@ -262,7 +322,17 @@ def test_cli_ramp(tmp_path):
     code, out, _ = run_cli(tmp_path, "ramp")
     expected = 35 + math.log(0.425 / 2e-3)
     assert code == 0
-    assert figures(out) == {"wake_us": pytest.approx(expected, rel=0.02), "after_ramp_us": pytest.approx(expected - 10, rel=0.02)}
+    assert figures(out) == {"wake_us": pytest.approx(expected, rel=0.02), "after_ramp_us": pytest.approx(expected - 10, rel=0.02),
+                            "overshoot_mv": pytest.approx(0, abs=1e-3)}
+
+
+def test_cli_ramp_peak_before_the_ramp_ends(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", ramp="wave_early_peak.txt")
+    (tmp_path / "marks.txt").write_text("ramp_start 0\nramp_end 1e-05\n")
+    code, out, _ = run_cli(tmp_path, "ramp")
+    assert code == 0
+    assert figures(out) == {"wake_us": pytest.approx(6 + 0.5 * math.sqrt(math.log(10)), rel=0.01),
+                            "after_ramp_us": 0, "overshoot_mv": pytest.approx(20, abs=0.01)}
 
 
 def test_cli_ramp_settled_before_the_ramp_ends(tmp_path):
@@ -270,11 +340,73 @@ def test_cli_ramp_settled_before_the_ramp_ends(tmp_path):
     (tmp_path / "marks.txt").write_text("ramp_start 0\nramp_end 1e-05\n")
     code, out, _ = run_cli(tmp_path, "ramp")
     assert code == 0
-    assert figures(out) == {"wake_us": pytest.approx(10 + LN_250, rel=0.02), "after_ramp_us": pytest.approx(LN_250, rel=0.02)}
+    assert figures(out) == {"wake_us": pytest.approx(10 + LN_250, rel=0.02), "after_ramp_us": pytest.approx(LN_250, rel=0.02),
+                            "overshoot_mv": pytest.approx(0, abs=1e-3)}
 
     (tmp_path / "marks.txt").write_text("ramp_start 0\nramp_end 2e-05\n")
     code, out, _ = run_cli(tmp_path, "ramp", "--limit-us", "15")
     assert code == 0 and figures(out)["after_ramp_us"] == 0
+
+
+def test_cli_startup(tmp_path):
+    lay_out(tmp_path, settled="wave_settled_high.txt", startup="wave_startup.txt")
+    (tmp_path / "marks.txt").write_text("ramp_start 0\nramp_end 0.0001\n")
+    code, out, _ = run_cli(tmp_path, "startup")
+    assert code == 0
+    assert figures(out) == {"vref_mv": pytest.approx(500, abs=1e-3), "overshoot_mv": pytest.approx(10.5, abs=0.01)}
+
+
+def test_cli_startup_away_from_the_settled_run(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", startup="wave_plateau_short.txt")
+    (tmp_path / "marks.txt").write_text("ramp_start 0\n")
+    code, out, err = run_cli(tmp_path, "startup")
+    assert code != 0 and out == "" and "from the settled" in err
+
+
+def test_cli_pd_slow(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", pd_slow="wave_pd_slow.txt", marks="wave_pd_slow_marks.txt")
+    code, out, _ = run_cli(tmp_path, "pd_slow")
+    assert code == 0
+    assert figures(out) == {"wake_us": pytest.approx(LN_250, rel=0.02), "overshoot_mv": pytest.approx(0, abs=1e-3),
+                            "ipd_ua": pytest.approx(0.05, rel=0.01)}
+
+
+def test_cli_pd_slow_release_before_the_edge(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", pd_slow="wave_pd_slow.txt")
+    (tmp_path / "marks.txt").write_text("power_down_start 8e-05\npower_down_stop 0.0001\nfall_start 0.00014\n")
+    code, out, err = run_cli(tmp_path, "pd_slow")
+    assert code != 0 and out == "" and "before the falling edge" in err
+
+
+def test_cli_pd_pulse(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", pd_pulse="wave_pd_pulse.txt")
+    (tmp_path / "marks.txt").write_text("pulse_end 0.0002002\n")
+    code, out, _ = run_cli(tmp_path, "pd_pulse")
+    assert code == 0
+    assert figures(out) == {"wake_us": pytest.approx(9.8 + math.sqrt(math.log(15 / 2)), rel=0.01),
+                            "overshoot_mv": pytest.approx(14.97, abs=0.01)}
+
+
+def test_cli_pd_pulse_left_alone(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", pd_pulse="wave_pd_pulse_held.txt")
+    (tmp_path / "marks.txt").write_text("pulse_end 0.0002002\n")
+    code, out, _ = run_cli(tmp_path, "pd_pulse")
+    assert code == 0
+    assert figures(out) == {"wake_us": 0, "overshoot_mv": pytest.approx(0, abs=1e-3)}
+
+
+def test_cli_spread(tmp_path):
+    lay_out(tmp_path, spread="wave_spread.txt")
+    code, out, _ = run_cli(tmp_path, "spread")
+    assert code == 0
+    assert figures(out) == {"idd_ua": pytest.approx(12.33, abs=1e-4), "vgs5_mv": pytest.approx(550.5, abs=1e-3),
+                            "dvgs_mv": pytest.approx(132.3, abs=1e-3), "vref_mv": pytest.approx(499.2, abs=1e-3)}
+
+
+def test_cli_spread_without_the_m8_node(tmp_path):
+    lay_out(tmp_path, spread="wave_supply.txt")
+    code, out, err = run_cli(tmp_path, "spread")
+    assert code != 0 and out == "" and "no column" in err
 
 
 def test_cli_supply(tmp_path):
@@ -308,11 +440,32 @@ def test_cli_supply_enabled_window_before_vref_settles(tmp_path):
     ({"settled": "wave_gap.txt"}, "final"),
     ({"settled": "wave_settled.txt", "ramp": "wave_late.txt"}, "ramp"),
     ({"marks": "wave_supply_marks.txt"}, "supply"),
+    ({"settled": "wave_settled.txt", "wake": "wave_overshoot_gap.txt"}, "wake"),
+    ({"settled": "wave_garbled.txt", "wake": "wave_overshoot.txt"}, "wake"),
+    ({"wake": "wave_overshoot.txt"}, "wake"),
+    ({"settled": "wave_settled.txt", "ramp": "wave_overshoot_gap.txt"}, "ramp"),
+    ({"settled": "wave_garbled.txt", "ramp": "wave_early_peak.txt"}, "ramp"),
+    ({"ramp": "wave_early_peak.txt"}, "ramp"),
+    ({"settled": "wave_settled.txt", "startup": "wave_overshoot_gap.txt"}, "startup"),
+    ({"settled": "wave_garbled.txt", "startup": "wave_startup.txt"}, "startup"),
+    ({"settled": "wave_gap.txt", "startup": "wave_startup.txt"}, "startup"),
+    ({"startup": "wave_startup.txt"}, "startup"),
+    ({"settled": "wave_settled.txt"}, "startup"),
+    ({"settled": "wave_settled.txt", "pd_pulse": "wave_overshoot_gap.txt"}, "pd_pulse"),
+    ({"settled": "wave_garbled.txt", "pd_pulse": "wave_pd_pulse.txt"}, "pd_pulse"),
+    ({"pd_pulse": "wave_pd_pulse.txt"}, "pd_pulse"),
+    ({"settled": "wave_garbled.txt", "pd_slow": "wave_pd_slow.txt"}, "pd_slow"),
+    ({"pd_slow": "wave_pd_slow.txt"}, "pd_slow"),
+    ({"settled": "wave_settled.txt", "pd_slow": "wave_overshoot.txt"}, "pd_slow"),
+    ({"spread": "wave_gap.txt"}, "spread"),
+    ({}, "spread"),
 ])
 def test_cli_failures_print_no_figure(tmp_path, files, command):
     lay_out(tmp_path, **files)
-    if command != "supply":
-        (tmp_path / "marks.txt").write_text("release 0\nramp_start 0\nramp_end 1e-05\n")
+    if command == "pd_slow":
+        shutil.copy(CASES / "wave_pd_slow_marks.txt", tmp_path / "marks.txt")
+    elif command != "supply":
+        (tmp_path / "marks.txt").write_text("release 1e-05\nramp_start 0\nramp_end 1e-05\npulse_end 0.0002002\n")
     code, out, err = run_cli(tmp_path, command)
     assert code != 0
     assert out == ""

@@ -77,6 +77,50 @@ def write_all(folder):
     (out / "wave_supply_marks.txt").write_text(
         "enabled_start 4e-05\nenabled_stop 6e-05\npower_down_start 9e-05\npower_down_stop 0.0001\n")
 
+    # settled run 1.5 mV above the others, still inside their 2 mV band
+    t = grid(40e-6)
+    write("wave_settled_high.txt", [t, 0.5015 - 0.5015 * np.exp(-t / 1e-6) + 0.05e-3 * np.sin(2 * np.pi * t / 1e-6)])
+
+    # release at 10 us, fast rise, then a 30 mV peak at 14 us, with and without the peak sample
+    t = grid(60e-6)
+    v = exponential(t, 10e-6, 0.2e-6) + 0.03 * np.exp(-((t - 14e-6) / 1e-6) ** 2)
+    write("wave_overshoot.txt", [t, v])
+    keep = np.abs(t - 14e-6) > step / 2
+    write("wave_overshoot_gap.txt", [t[keep], v[keep]])
+
+    # 20 mV peak at 6 us, before a 10 us ramp ends
+    t = grid(60e-6)
+    write("wave_early_peak.txt", [t, exponential(t, 0, 0.5e-6) + 0.02 * np.exp(-((t - 6e-6) / 0.5e-6) ** 2)])
+
+    # slow supply ramp: V_REF follows it to 500 mV at 100 us and peaks 12 mV above that at 110 us
+    t = grid(200e-6)
+    write("wave_startup.txt", [t, np.minimum(t / 100e-6, 1) * 0.5 + 0.012 * np.exp(-((t - 110e-6) / 3e-6) ** 2)])
+
+    # 1 ms pd edges, compressed. The buffer glitches at 110 us and falls through half of vdd at 130 us, and
+    # V_REF then rises with tau 1 us. The supply draws 8 uA running and 0.05 uA in power-down.
+    t = grid(200e-6)
+    buffered = np.where(t < 20e-6, 0.0, 1.8)
+    buffered = np.where((t > 109.9e-6) & (t < 110.3e-6), 0.2, buffered)
+    buffered = np.where(t >= 129.5e-6, np.clip(1.8 * (130.5e-6 - t) / 1e-6, 0, 1.8), buffered)
+    vref = np.where(t < 20e-6, exponential(t, 0, 1e-6), 0.0)
+    vref = np.where(t >= 130e-6, exponential(t, 130e-6, 1e-6), vref)
+    drawn = np.where((t >= 20e-6) & (t < 130e-6), 0.05e-6 + 7.95e-6 * np.exp(-(t - 20e-6) / 1e-6), 8e-6)
+    write("wave_pd_slow.txt", [t, vref, -drawn, np.full_like(t, 1.8), buffered],
+          header=("time", "v(vref)", "i(vdd)", "v(vdd)", "v(xref.xsplit.pdh)"))
+    (out / "wave_pd_slow_marks.txt").write_text("power_down_start 8e-05\npower_down_stop 0.0001\nfall_start 0.0001\n")
+
+    # pd pulse ending at 200.2 us, then tau 1 us and a 15 mV peak at 210 us, and a pulse that leaves V_REF alone
+    t = grid(260e-6)
+    vref = np.where(t < 200e-6, 0.5, exponential(t, 200.2e-6, 1e-6)) + 0.015 * np.exp(-((t - 210e-6) / 1e-6) ** 2)
+    write("wave_pd_pulse.txt", [t, vref])
+    write("wave_pd_pulse_held.txt", [t, np.full_like(t, 0.5)])
+
+    # core nodes settling to the first circuit's tt decomposition
+    t = grid(40e-6)
+    rise = 1 - np.exp(-t / 1e-6)
+    write("wave_spread.txt", [t, 0.4992 * rise, -12.33e-6 * rise, 0.5505 * rise, 0.62 * rise, 0.4877 * rise],
+          header=("time", "v(vref)", "i(vdd)", "v(xref.xsplit.na)", "v(xref.xsplit.nb)", "v(xref.xsplit.xcore.n8)"))
+
 
 if __name__ == "__main__":
     write_all(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

@@ -1,0 +1,74 @@
+* liaison_ref wake-up after a 0.2 us pd pulse
+
+.include ../netlist/liaison_ref.spice
+
+.param vdd=1.8
+.param t_rise=10u t_pulse=200u t_width=0.2u t_edge=1n
+.param pulse_end={t_pulse + t_edge + t_width}
+.csparam pulse_end={pulse_end} t_pulse={t_pulse} t_end={pulse_end + 60u}
+
+* pd pulse after the reference has settled, left out of the settled run
+.param pd_on=0
+
+* core conduction bounds, enabled
+.csparam idd_min=3u idd_max=40u vref_min=0.3
+
+* supply and power-down input
+vdd vdd 0 pwl(0 0 {t_rise} {vdd})
+vpd pd_drive 0 pwl(0 0 {t_pulse} 0 {t_pulse + t_edge} {pd_on*vdd} {pulse_end} {pd_on*vdd} {pulse_end + t_edge} 0)
+rpd pd_drive pd 2k
+
+xref vdd 0 pd vref liaison_ref
+
+* load
+xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vref vdd#branch
+
+* settled run, pd low throughout
+* measure.py rejects gaps wider than the 50 ns maximum step
+tran 50n 300u 0 50n
+set settled_plot = $curplot
+meas tran settled_idd avg i(vdd) from=295u to=300u
+meas tran settled_vref min v(vref) from=295u to=300u
+let settled_core = -settled_idd
+if settled_core lt idd_min or settled_core gt idd_max or settled_vref le vref_min
+  echo "Error: core not conducting at the end of the settled run: $&settled_core A from vdd, V_REF down to $&settled_vref V"
+  set core_off
+end
+
+* pulse run, 60 us on from the pulse's falling edge
+alterparam pd_on=1
+reset
+tran 50n $&t_end 0 50n
+let running_start = t_pulse - 5u
+meas tran running_idd avg i(vdd) from=$&running_start to=$&t_pulse
+meas tran running_vref min v(vref) from=$&running_start to=$&t_pulse
+let running_core = -running_idd
+if running_core lt idd_min or running_core gt idd_max or running_vref le vref_min
+  echo "Error: core not conducting before the pd pulse: $&running_core A from vdd, V_REF down to $&running_vref V"
+  set core_off
+end
+let woken_start = t_end - 5u
+meas tran woken_idd avg i(vdd) from=$&woken_start to=$&t_end
+meas tran woken_vref min v(vref) from=$&woken_start to=$&t_end
+let woken_core = -woken_idd
+if woken_core lt idd_min or woken_core gt idd_max or woken_vref le vref_min
+  echo "Error: core not conducting at the end of the pulse run: $&woken_core A from vdd, V_REF down to $&woken_vref V"
+  set core_off
+end
+
+if $?core_off eq 0
+  wrdata pd_pulse.txt v(vref) i(vdd)
+  setplot $settled_plot
+  wrdata settled.txt v(vref) i(vdd)
+  echo "pulse_end $&pulse_end" > marks.txt
+end
+.endc
+
+.end

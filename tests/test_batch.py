@@ -1,0 +1,177 @@
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import batch  # noqa: E402
+import crossings  # noqa: E402
+import spread  # noqa: E402
+
+FOLDER = "build/test/op.tt"
+
+
+# signoff sim's result line
+
+def test_figures_of_a_run():
+    output = "op tt: idd_end=-1.2329e-05, vref_mv=499.18\nrow vref, met on the schematic: 499.18 mV\n"
+    run = batch.parse("op", "tt", FOLDER, output)
+    assert run.fault == ""
+    assert run.figures == {"idd_end": pytest.approx(-1.2329e-05), "vref_mv": pytest.approx(499.18)}
+
+
+def test_netlists_that_signoff_simulated():
+    output = ("spread tt: vref_mv=502.36\n"
+              "Not a sign-off. Schematic of liaison_ref_amp, liaison_ref_startup; runs in build/spread/spread.tt/spec\n")
+    run = batch.parse("spread", "tt", FOLDER, output)
+    assert run.netlists == "Schematic of liaison_ref_amp, liaison_ref_startup"
+    assert "'Schematic of liaison_ref_amp, liaison_ref_startup'" in batch.netlists([run, run])
+    assert "did not say" in batch.netlists([batch.parse("spread", "tt", FOLDER, "spread tt: vref_mv=502.36\n")])
+
+
+def test_a_figure_with_no_number_is_kept_as_none():
+    run = batch.parse("loop", "slow", FOLDER, "loop slow: pm_deg=none, ugf_khz=98.1\n")
+    assert run.fault == "" and run.figures == {"pm_deg": None, "ugf_khz": pytest.approx(98.1)}
+
+
+@pytest.mark.parametrize("output, words", [
+    ("wake tt: the post of bench wake exited with 1: measure.py wake: the last 5 us move 284.3 mV peak to peak\n", "exited with 1"),
+    ("wake tt: no line 'name = number' was printed\n", "no line"),
+    ("SIGNOFF ERROR: there is no corner sf_cold\n", "0 result lines"),
+    ("", "no output"),
+    ("wake tt: wake_us=7.5\nwake tt: wake_us=7.6\n", "2 result lines"),
+    ("wake tt: wake_us=7.5..7.6(sigma 0.07)\n", "7.5..7.6"),
+    ("wake tt: wake_us=7.5..7.6\n", "not one number"),
+    ("wake fast: wake_us=7.5\n", "0 result lines"),
+])
+def test_a_run_without_figures_is_a_fault(output, words):
+    run = batch.parse("wake", "tt", FOLDER, output)
+    assert words in run.fault
+    assert run.figures == {}
+
+
+def test_each_run_has_a_folder_of_its_own():
+    arguments = batch.command("bench/crossings.toml", "wake", "sf_low_cold", "build/crossings/wake.sf_low_cold")
+    assert arguments[arguments.index("--out") + 1] == "build/crossings/wake.sf_low_cold"
+    assert arguments[arguments.index("-j") + 1] == "1"
+    assert arguments[arguments.index("--samples") + 1] == "0"
+    with pytest.raises(ValueError, match="share"):
+        batch.run_all("bench/crossings.toml", [("op", "tt"), ("op", "tt")], "build/test")
+
+
+def test_at_most_three_runs_at_once(monkeypatch):
+    lock, running, most, folders = threading.Lock(), [0], [0], []
+
+    def simulate(config, bench, corner, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+            folders.append(folder)
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return batch.Run(bench, corner, folder, {"vref_mv": 500.0})
+
+    monkeypatch.setattr(batch, "simulate", simulate)
+    cases = [(bench, corner) for bench in ("op", "wake") for corner in ("tt", "slow", "fast", "sf_low_cold")]
+    runs = batch.run_all("bench/crossings.toml", cases, "build/test")
+    assert most[0] == 3
+    assert [(run.bench, run.corner) for run in runs] == cases
+    assert len(set(folders)) == len(cases)
+
+
+def test_corners_of_the_configurations():
+    assert len(crossings.CROSSINGS) == 10
+    assert crossings.CROSSINGS["sf_high_hot"] == ("sf", "high", 1.4, 125)
+    assert crossings.CROSSINGS["ss_low_cold"] == ("ss", "low", 1.4, -40)
+    assert crossings.CROSSINGS["ff_low_hot"] == ("ff", "low", 1.4, 125)
+    assert list(crossings.PD_CORNERS) == ["tt", "slow", "fast"]
+    assert list(spread.CASES) == ["tt", "tt_low", "tt_high", "ss_nominal", "ff_nominal", "sf_nominal", "fs_nominal"]
+    assert len(crossings.cases()) == 10 * 5 + 3 * 2
+
+
+# doc/crossings.md
+
+def crossing_runs():
+    """A run for every case, each printing its figures inside their limits."""
+    runs = {}
+    for bench, corner in crossings.cases():
+        figures = {figure: 1.0 for name, figure, *_ in crossings.SHORT + crossings.PD if name == bench}
+        figures |= {"vref_mv": 500.0, "pm_deg": 60.0, "psrr_db": 50.0, "ipd_ua": 0.01}
+        runs[bench, corner] = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures)
+    return runs
+
+
+@pytest.mark.parametrize("value, shown", [(459.9, "**459.9 miss**"), (460.0, "460"), (540.0, "540"), (540.1, "**540.1 miss**")])
+def test_vref_is_judged_against_460_to_540(value, shown):
+    table = crossings.Table()
+    run = batch.Run("op", "sf_low_cold", FOLDER, {"vref_mv": value})
+    assert table.cell(run, "vref_mv", 460, 540) == shown
+    assert table.missed == ("miss" in shown)
+
+
+def test_crossings_document_keeps_every_case(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "DOC", tmp_path / "crossings.md")
+    runs = crossing_runs()
+    runs["op", "sf_high_hot"].figures = {"vref_mv": 455.2}
+    runs["wake", "fs_low_cold"].fault = "the post of bench wake exited with 1"
+    runs["wake", "fs_low_cold"].figures = {}
+    runs["loop", "ff_low_hot"].figures = {"pm_deg": None, "ugf_khz": 80.0}
+    runs["pd_pulse", "slow"].figures = {"wake_us": 3.0}
+
+    table = crossings.write(runs)
+    text = (tmp_path / "crossings.md").read_text()
+    lines = text.splitlines()
+    assert "bench/crossings.py" in lines[0]
+    assert table.missed == 1 and table.broken == 4
+
+    # each corner's figures are the last row that names it, after the table of corners
+    def row(corner):
+        return [line for line in lines if line.startswith(f"| {corner} |")][-1]
+
+    assert "**455.2 miss**" in row("sf_high_hot")
+    assert row("fs_low_cold").count("failed (") == 2
+    assert "no value (" in row("ff_low_hot")
+    assert "no figure (" in row("slow")
+    assert "miss" not in row("tt") and "(" not in row("tt")
+    assert "exited with 1" in text and "printed no overshoot_mv" in text
+    for corner in [*crossings.CROSSINGS, *crossings.PD_CORNERS]:
+        assert any(line.startswith(f"| {corner} |") for line in lines)
+
+
+# doc/spread.md
+
+def spread_runs(**values):
+    tt = {"idd_ua": 12.33, "vgs5_mv": 550.5, "dvgs_mv": 132.3, "vref_mv": 499.2}
+    runs = {corner: batch.Run("spread", corner, f"build/spread/spread.{corner}", dict(tt)) for corner in spread.CASES}
+    for corner, figures in values.items():
+        runs[corner].figures = figures
+    return runs
+
+
+def test_spread_gives_differences_from_tt(tmp_path, monkeypatch):
+    monkeypatch.setattr(spread, "DOC", tmp_path / "spread.md")
+    runs = spread_runs(tt_low={"idd_ua": 14.81, "vgs5_mv": 565.5, "dvgs_mv": 138.3, "vref_mv": 516.1},
+                       sf_nominal={"idd_ua": 12.0, "vgs5_mv": 520.5, "dvgs_mv": 129.9, "vref_mv": 478.5})
+    assert spread.write(runs) == 0
+    lines = (tmp_path / "spread.md").read_text().splitlines()
+    assert "bench/spread.py" in lines[0]
+    assert next(line for line in lines if "| tt |" in line).endswith("| 12.33 | 550.50 | 132.30 | 499.20 |")
+    assert next(line for line in lines if "| tt_low |" in line).endswith("| +2.48 | +15.00 | +6.00 | +16.90 |")
+    assert next(line for line in lines if "| sf_nominal |" in line).endswith("| -0.33 | -30.00 | -2.40 | -20.70 |")
+
+
+def test_spread_without_tt_shows_no_difference(tmp_path, monkeypatch):
+    monkeypatch.setattr(spread, "DOC", tmp_path / "spread.md")
+    runs = spread_runs()
+    runs["tt"].fault = "the post of bench spread exited with 1"
+    runs["tt"].figures = {}
+    runs["ff_nominal"].figures = {"idd_ua": 12.0, "vgs5_mv": 530.0, "vref_mv": 480.0}
+    assert spread.write(runs) == 4 + 6 * 4
+    text = (tmp_path / "spread.md").read_text()
+    assert "exited with 1" in text and "no number for dvgs_mv" in text
+    assert "no tt value" in next(line for line in text.splitlines() if "| ss_nominal |" in line)
