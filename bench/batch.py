@@ -22,6 +22,7 @@ class Run:
     figures: dict = dataclasses.field(default_factory=dict)  # name: value, or None where signoff saw no number
     fault: str = ""  # why the run gave no figures, or ""
     netlists: str = ""  # what signoff sim says it simulated, such as "Schematic of liaison_ref_amp"
+    at: str = ""  # a deck parameter set with --at, such as "t_width=5e-8", or ""
 
 
 def corners(config):
@@ -33,19 +34,23 @@ def corners(config):
     return {entry["name"]: (entry["process"], entry.get("res", "nominal"), entry["vdd"], entry["temp"]) for entry in entries}
 
 
-def command(config, bench, corner, folder):
+def command(config, bench, corner, folder, at=""):
     # signoff sim empties and locks its --out folder, so every run gets a folder of its own
-    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", folder]
+    arguments = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", folder]
+    return arguments + (["--at", at] if at else [])
 
 
-def parse(bench, corner, folder, output):
-    """The run's figures from signoff sim's line 'BENCH CORNER: name=value, ...', or its fault."""
-    run = Run(bench, corner, folder)
+def parse(bench, corner, folder, output, at=""):
+    """The run's figures from signoff sim's line 'BENCH CORNER[ NAME=VALUE]: name=value, ...', or its fault."""
+    run = Run(bench, corner, folder, at=at)
     for line in output.splitlines():
         if line.startswith("Not a sign-off. "):
             run.netlists = line.removeprefix("Not a sign-off. ").split("; runs in")[0].strip()
-    prefix = f"{bench} {corner}: "
-    lines = [line[len(prefix):].strip() for line in output.splitlines() if line.startswith(prefix)]
+
+    # signoff prints the --at value in its own number format (5e-08 for 5e-8), so only its name is matched
+    setting = rf" {re.escape(at.split('=')[0])}=[^:\s]+" if at else ""
+    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}{setting}: (.*)")
+    lines = [match[1].strip() for match in map(pattern.fullmatch, output.splitlines()) if match]
     if len(lines) != 1:
         tail = " | ".join(line.strip() for line in output.strip().splitlines()[-3:]) or "no output"
         run.fault = f"signoff sim printed {len(lines)} result lines for {bench} at {corner} ({tail})"
@@ -71,28 +76,30 @@ def parse(bench, corner, folder, output):
     return run
 
 
-def simulate(config, bench, corner, folder):
-    arguments = command(config, bench, corner, folder)
+def simulate(config, bench, corner, folder, at=""):
+    arguments = command(config, bench, corner, folder, at)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, env=environment)
     except subprocess.TimeoutExpired:
-        return Run(bench, corner, folder, fault=f"signoff sim ran over {TIMEOUT} s")
-    return parse(bench, corner, folder, result.stdout + result.stderr)
+        return Run(bench, corner, folder, fault=f"signoff sim ran over {TIMEOUT} s", at=at)
+    return parse(bench, corner, folder, result.stdout + result.stderr, at)
 
 
 def run_all(config, cases, base):
-    """Run each (bench, corner) of cases under base/BENCH.CORNER, WORKERS at a time, in the order given."""
-    folders = [f"{base}/{bench}.{corner}" for bench, corner in cases]
+    """Run each (bench, corner) or (bench, corner, at) of cases under base/BENCH.CORNER[.AT], WORKERS at a time, in order."""
+    cases = [(case[0], case[1], case[2] if len(case) > 2 else "") for case in cases]
+    folders = [f"{base}/{bench}.{corner}" + (f".{at.replace('=', '_')}" if at else "") for bench, corner, at in cases]
     if len(set(folders)) != len(folders):
         raise ValueError("two cases share a run folder")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, config, bench, corner, folder) for (bench, corner), folder in zip(cases, folders)]
+        futures = [pool.submit(simulate, config, bench, corner, folder, *([at] if at else []))
+                   for (bench, corner, at), folder in zip(cases, folders)]
         runs = []
         for future in futures:
             run = future.result()
             runs.append(run)
-            print(f"{run.bench} {run.corner}: " + (f"FAILED {run.fault}" if run.fault else shown(run.figures)), flush=True)
+            print(f"{run.bench} {run.corner}{' ' + run.at if run.at else ''}: " + (f"FAILED {run.fault}" if run.fault else shown(run.figures)), flush=True)
     return runs
 
 

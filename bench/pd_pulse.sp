@@ -5,7 +5,7 @@
 .param vdd=1.8
 .param t_rise=10u t_pulse=200u t_width=0.2u t_edge=1n
 .param pulse_end={t_pulse + t_edge + t_width}
-.csparam pulse_end={pulse_end} t_pulse={t_pulse} t_end={pulse_end + 60u}
+.csparam pulse_end={pulse_end} t_pulse={t_pulse} t_width={t_width} t_end={pulse_end + 60u}
 
 * pd pulse after the reference has settled, left out of the settled run
 .param pd_on=0

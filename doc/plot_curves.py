@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from sim import ngspice  # noqa: E402
 
-CELLS = ["liaison_ref_core", "liaison_ref_amp", "liaison_ref_startup", "liaison_ref_pd", "liaison_ref"]
 
 NETWORK = """
 .param vdd={vdd}
@@ -38,7 +37,8 @@ wrdata out.txt v(vref)
 
 
 def simulate(corner, folder, extra, analysis, vdd):
-    includes = "\n".join(f".include {ROOT / 'netlist' / cell}.spice" for cell in CELLS)
+    # the top level includes its four leaves
+    includes = f".include {ROOT / 'netlist' / 'liaison_ref.spice'}"
     deck = f"* liaison_ref curves\n{ngspice.corner_header(corner)}" + NETWORK.format(
         vdd=vdd, includes=includes, extra=extra, analysis=analysis)
     ngspice.run(deck, folder)

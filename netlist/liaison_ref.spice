@@ -7,9 +7,9 @@
 
 .subckt liaison_ref_split vdd vss pd vref vg_amp vg_core
 Xcore vdd vss vg_core na nb vref liaison_ref_core
-Xamp vdd vss na nb vg_amp x k liaison_ref_amp
+Xamp vdd vss na nb vg_amp x k z liaison_ref_amp
 Xstartup vdd vss vg_core x s pdh k liaison_ref_startup
-Xpd vdd vss pd pdh vg_core x vref na s liaison_ref_pd
+Xpd vdd vss pd pdh vg_core x vref na s z liaison_ref_pd
 
 * wire loads, about 0.1 fF/um of metal over the estimated run
 CWVG vg_core vss 20f
@@ -19,6 +19,7 @@ CWNB nb vss 15f
 CWREF vref vss 20f
 CWS s vss 5f
 CWK k vss 5f
+CWZ z vss 10f
 CWPDH pdh vss 20f
 .ends liaison_ref_split
 

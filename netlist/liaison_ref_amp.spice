@@ -1,5 +1,5 @@
 * liaison_ref_amp: two-stage Miller amplifier, both internal nodes referred to vdd
-.subckt liaison_ref_amp vdd vss na nb vg x k
+.subckt liaison_ref_amp vdd vss na nb vg x k z
 
 * tail, two copies of M5 so that it tracks the core current
 XMT1 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -29,11 +29,12 @@ XMS1 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 p
 XMS2 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS3 vg na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Keep-alive sink, 60 to 220 nA from the start-up's bias whatever the core current.
+* Keep-alive sink, 50 to 350 nA from the start-up's bias whatever the core current.
 * It is kept small because its current follows vdd, which costs supply rejection.
 XMSK vg k vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller capacitor and nulling resistor
+* z is a port so that power-down can set Cc's far plate too, because RZ alone gives it 0.67 us.
 * 70 um sides (9.8 pF) put the crossover near 200 kHz for a loop that settles within the wake-up budget
 XCC x z sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XRZ z vg vss sky130_fd_pr__res_high_po w=2.85 l=600

@@ -1,5 +1,5 @@
 * liaison_ref_pd: one Schmitt buffer on pd, then every power-down switch
-.subckt liaison_ref_pd vdd vss pd pdh vg x vref na s
+.subckt liaison_ref_pd vdd vss pd pdh vg x vref na s z
 
 * Schmitt inverter
 XMP1 q1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,9 +13,11 @@ XMN3 q2 pdl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMP4 pdh pdl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 pdh pdl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vg and x to vdd, which leaves Cc near its operating charge
+* vg, x and Cc's far plate z to vdd, which leaves Cc near its operating charge
+* even after a 0.2 us pulse
 XMPG vg pdl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPX x pdl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPZ z pdl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vref, na and the start-up node to vss
 XMNR vref pdh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,8 +1,8 @@
 * liaison_ref_startup: current-limited injector on vg, released by a copy of the core current
 .subckt liaison_ref_startup vdd vss vg x s pdh k
 
-* Pull-up on s, six pfet_01v8_lvt of 0.42/20 in series: 60 to 220 nA over the corners, so it
-* flows through the released sense within the 0.3 uA start-up budget. Opened in power-down.
+* Pull-up on s, six pfet_01v8_lvt of 0.42/20 in series: 50 to 350 nA over corners and supply
+* (0.17 uA at tt), which then flows through the released sense. Opened in power-down.
 XMU1 u1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMU2 u2 vss u1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMU3 u3 vss u2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -13,7 +13,7 @@ XMUS s pdh pt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 
 * Core copy, a quarter of a mirror unit, into its own res_high_po string. V(c) is the copy
 * current times a resistor of the core's kind, so it rises with the core current and settles
-* near 0.9 V at every corner; the sense lets go at about 0.5 V, past half the settled current.
+* at 0.9 to 1.05 V at every corner. The sense lets go at 40 to 70 % of that.
 XMC c vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=16 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XRS1 c c1 vss sky130_fd_pr__res_high_po w=0.35 l=155
 XRS2 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=155

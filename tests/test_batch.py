@@ -54,6 +54,19 @@ def test_a_run_without_figures_is_a_fault(output, words):
     assert run.figures == {}
 
 
+def test_a_run_with_a_deck_setting():
+    output = ("pd_pulse tt: wake_us=6.1\n"
+              "pd_pulse tt t_width=5e-08: wake_us=6.46, overshoot_mv=21.6\n")
+    run = batch.parse("pd_pulse", "tt", FOLDER, output, "t_width=5e-8")
+    assert run.fault == "" and run.at == "t_width=5e-8"
+    assert run.figures == {"wake_us": pytest.approx(6.46), "overshoot_mv": pytest.approx(21.6)}
+    assert batch.parse("pd_pulse", "tt", FOLDER, output).figures == {"wake_us": pytest.approx(6.1)}
+    assert "0 result lines" in batch.parse("pd_pulse", "tt", FOLDER, "pd_pulse tt: wake_us=6.1\n", "t_width=5e-8").fault
+    arguments = batch.command("bench/crossings.toml", "pd_pulse", "tt", FOLDER, "t_width=5e-8")
+    assert arguments[-2:] == ["--at", "t_width=5e-8"]
+    assert "--at" not in batch.command("bench/crossings.toml", "pd_pulse", "tt", FOLDER)
+
+
 def test_each_run_has_a_folder_of_its_own():
     arguments = batch.command("bench/crossings.toml", "wake", "sf_low_cold", "build/crossings/wake.sf_low_cold")
     assert arguments[arguments.index("--out") + 1] == "build/crossings/wake.sf_low_cold"
@@ -91,7 +104,8 @@ def test_corners_of_the_configurations():
     assert crossings.CROSSINGS["ff_low_hot"] == ("ff", "low", 1.4, 125)
     assert list(crossings.PD_CORNERS) == ["tt", "slow", "fast"]
     assert list(spread.CASES) == ["tt", "tt_low", "tt_high", "ss_nominal", "ff_nominal", "sf_nominal", "fs_nominal"]
-    assert len(crossings.cases()) == 10 * 5 + 3 * 2
+    assert len(crossings.cases()) == 10 * 5 + 3 * 2 + 3
+    assert ("pd_pulse", "slow", "t_width=5e-8") in crossings.cases()
 
 
 # doc/crossings.md
@@ -99,10 +113,11 @@ def test_corners_of_the_configurations():
 def crossing_runs():
     """A run for every case, each printing its figures inside their limits."""
     runs = {}
-    for bench, corner in crossings.cases():
+    for bench, corner, *at in crossings.cases():
         figures = {figure: 1.0 for name, figure, *_ in crossings.SHORT + crossings.PD if name == bench}
         figures |= {"vref_mv": 500.0, "pm_deg": 60.0, "psrr_db": 50.0, "ipd_ua": 0.01}
-        runs[bench, corner] = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures)
+        run = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures, at=at[0] if at else "")
+        runs[crossings.key(run)] = run
     return runs
 
 
@@ -122,16 +137,22 @@ def test_crossings_document_keeps_every_case(tmp_path, monkeypatch):
     runs["wake", "fs_low_cold"].figures = {}
     runs["loop", "ff_low_hot"].figures = {"pm_deg": None, "ugf_khz": 80.0}
     runs["pd_pulse", "slow"].figures = {"wake_us": 3.0}
+    runs["pd_pulse", "fast", crossings.RUNT].figures = {"wake_us": 3.0, "overshoot_mv": 31.0}
 
     table = crossings.write(runs)
     text = (tmp_path / "crossings.md").read_text()
+
     lines = text.splitlines()
     assert "bench/crossings.py" in lines[0]
-    assert table.missed == 1 and table.broken == 4
+    assert table.missed == 2 and table.broken == 4
 
-    # each corner's figures are the last row that names it, after the table of corners
+    # each corner's figures are the last row that names it before the runt table, after the table of corners
+    runt = next(number for number, line in enumerate(lines) if line.startswith("## A 0.05 µs runt"))
+
     def row(corner):
-        return [line for line in lines if line.startswith(f"| {corner} |")][-1]
+        return [line for line in lines[:runt] if line.startswith(f"| {corner} |")][-1]
+
+    assert [line for line in lines[runt:] if line.startswith("| fast |")] == ["| fast | 3 | **31 miss** |"]
 
     assert "**455.2 miss**" in row("sf_high_hot")
     assert row("fs_low_cold").count("failed (") == 2

@@ -1,12 +1,16 @@
 Wake-up overshoot
 =================
 
-Status: open, no limit of the specification covers it. On pd release at tt, V_REF rises to about
-680 mV within 1 µs, falls to about 230 mV and settles inside 2 mV of 499 mV 7.5 µs after the release
-(schematic, doc/wake.png from `python3 doc/plot_curves.py`). The start-up kick pulls vg down and x up
-at full strength until na reaches the sense level, so the mirror briefly carries more than its
-operating current. The laser-bias DAC and the loss-of-signal detector see that overshoot unless they
-are held off for the wake-up time.
+Status: fixed for pd release and supply ramps. A short pd pulse is still open (pd-pulse-overshoot.rst).
 
-A weaker x pull-up (0.42/8 instead of 0.42/4) was tried and made the wake-up slower at every corner
-(15.9 µs from release and 25.0 µs from the ramp's start at the slow corner), so it was taken back.
+Cause. In the first circuit V_REF rose to about 680 mV within 1 µs of pd release, fell to about
+230 mV and was kicked again near 2 µs. The sense let go at a tenth of the core current, node B then
+lagged node A, x stepped up, Cc carried the step onto vg, and the sink, gated on na, was starved just
+when it had to pull vg back. After supply ramps the peak was 30 to 48 % above the final value.
+
+Fix. The start-up now releases on a copy of the core current (slow-ramp-release.rst), and the second
+stage has a keep-alive sink (XMSK) biased from a stack in the start-up cell, so vg keeps a pull-down
+that does not depend on the core current. The keep-alive is held to 60 to 220 nA because its current
+follows vdd: at 1:2 on a four-device stack it cost 10 dB of supply rejection (54.6 to 44 dB at tt in
+a scratch run). The three locked overshoot rows now hold the peak above the settled value to 25 mV at
+every corner, and the crossings run records the rest.
