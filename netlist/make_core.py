@@ -19,9 +19,12 @@ M8_UNITS = 4
 CA_SIDE = 30
 
 # Unit segment of res_high_po, shared by R1, R2 and R3 so that their ratios track.
-# 1.41 um holds the ratio share of sigma(V_REF) near 0.5 mV (body 2.06 %.um over
-# each string's area); 0.69 um would give 0.9 mV. At 20 um the head, which has
-# no temperature coefficient, is 4.5 % of a 4.9 kohm segment.
+# At 1.41 um the ratio mismatch gives sigma(V_REF) of about 0.52 mV, just over its
+# 0.5 mV share (body 2.06 %.um over each string's area, head 6.3 %/sqrt(w)), where
+# 0.69 um would give 1.0 mV. At 20 um the head, which has no temperature coefficient,
+# is 4.5 % of a 4.9 kohm segment. The 220 segments hold 6,200 um2 of body, and the
+# array as drawn, with heads, spacing and a dummy at each row end, is about
+# 12,700 um2, against 31,000 um2 of body alone at 2.85 um.
 UNIT_W = 1.41
 UNIT_L = 20
 
