@@ -4,7 +4,7 @@
 The corners of the sign-off run are tt, slow and fast. Here we run the short benches once more at the
 crossings that the specification's ranges allow but that no sign-off corner holds, and the pd edge
 benches at the sign-off corners. Every case was run by `signoff sim bench/crossings.toml BENCH --corner NAME
---samples 0` in a run folder of its own under build/crossings/, on commit 40aea43 with uncommitted changes.
+--samples 0` in a run folder of its own under build/crossings/, on commit 30ff375.
 signoff sim reported 'Schematic of liaison_ref_amp, liaison_ref_startup, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
 
 ## Corners
@@ -54,32 +54,42 @@ pulse's falling edge.
 | power-down current (µA) | pd_slow | ≤ 0.2 |
 | pulse wake-up (µs) | pd_pulse | ≤ 20 |
 | pulse overshoot (mV) | pd_pulse | ≤ 25 |
+| runt wake-up (µs) | pd_pulse | ≤ 20 |
+| runt overshoot (mV) | pd_pulse | ≤ 25 |
 
 ## Short benches at the crossings
 
 | Corner | V_REF (mV) | wake-up (µs) | wake overshoot (mV) | ramp wake-up (µs) | after the ramp (µs) | ramp overshoot (mV) | phase margin (°) | crossover (kHz) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_low_cold | 492.41 | 4.8718 | 0.031824 | 14.594 | 4.5938 | 1.0183e-05 | 86.258 | 356.81 | 54.428 |
-| sf_low_hot | 491.97 | 7.0728 | 11.168 | 16.199 | 6.199 | 14.171 | 70.409 | 151.6 | 52.562 |
-| sf_high_cold | 476.52 | 7.5747 | 0.00043452 | 16.422 | 6.4215 | 0.10205 | 96.683 | 308.03 | 54.107 |
-| sf_high_hot | 470.09 | 7.5166 | 1.0837 | 17.51 | 7.5101 | 2.2855 | 75.584 | 110.6 | 49.85 |
-| fs_low_cold | 529.32 | 4.2088 | 0.0038765 | 12.84 | 2.8402 | 1.2966 | 79.829 | 346.69 | 56.538 |
-| fs_low_hot | 532.38 | 6.9254 | 3.8352 | 16.072 | 6.0723 | 4.2261 | 67.68 | 148.34 | 48.383 |
-| fs_high_cold | 513.05 | 6.4066 | 0.21022 | 14.834 | 4.8335 | 0.47411 | 91.224 | 289.4 | 53.078 |
-| fs_high_hot | 510.53 | 8.4174 | 0.2199 | 17.225 | 7.2251 | 0.28066 | 73.832 | 107.39 | 47.055 |
-| ss_low_cold | 524.72 | 4.1492 | 0.081167 | 13.571 | 3.5706 | 1.1656 | 86.495 | 382.4 | 57.326 |
-| ff_low_hot | 499.26 | 7.2903 | 9.8598 | 16.046 | 6.046 | 14.58 | 67.671 | 144.49 | 50.466 |
+| sf_low_cold | 492.41 | 4.7625 | 0.47157 | 14.707 | 4.707 | 6.2587e-06 | 86.29 | 357.31 | 54.419 |
+| sf_low_hot | 491.97 | 7.0838 | 11.205 | 16.198 | 6.1979 | 14.279 | 70.391 | 151.68 | 52.552 |
+| sf_high_cold | 476.52 | 7.4892 | 0.00050772 | 16.529 | 6.5293 | 0.040123 | 96.688 | 308.66 | 54.1 |
+| sf_high_hot | 470.09 | 7.4842 | 1.1623 | 17.526 | 7.5262 | 2.3053 | 75.558 | 110.66 | 49.841 |
+| fs_low_cold | 529.32 | 4.2091 | 0.0036888 | 12.836 | 2.8363 | 1.3114 | 79.842 | 347.11 | 56.537 |
+| fs_low_hot | 532.31 | 6.9871 | 4.2598 | 16.126 | 6.1263 | 4.6746 | 67.457 | 148.53 | 48.335 |
+| fs_high_cold | 513.05 | 6.4039 | 0.17637 | 14.741 | 4.7407 | 0.63078 | 91.222 | 289.96 | 53.078 |
+| fs_high_hot | 510.46 | 8.3308 | 0.33887 | 17.139 | 7.1386 | 0.40949 | 73.543 | 107.52 | 46.993 |
+| ss_low_cold | 524.72 | 4.1565 | 0.061928 | 13.574 | 3.5743 | 1.1812 | 86.511 | 382.97 | 57.319 |
+| ff_low_hot | 499.21 | 7.3278 | 12.603 | 16.063 | 6.0632 | 15.79 | 67.309 | 144.88 | 50.42 |
 
 ## pd edges
 
 | Corner | 1 ms edge wake-up (µs) | 1 ms edge overshoot (mV) | power-down current (µA) | pulse wake-up (µs) | pulse overshoot (mV) |
 |---|---|---|---|---|---|
-| tt | 4.1702 | 1.7274 | 7.0896e-05 | 6.5838 | **43.229 miss** |
-| slow | 5.9592 | 0.97672 | 4.1935e-05 | 7.8874 | **37.313 miss** |
-| fast | 5.1269 | 0.26806 | 0.010903 | 5.6512 | 20.524 |
+| tt | 4.1711 | 1.9021 | 7.2372e-05 | 5.9199 | 6.9687 |
+| slow | 7.7149 | 4.0264 | 4.187e-05 | 6.4691 | 0.19548 |
+| fast | 5.2455 | 0.045945 | 0.010903 | 5.0903 | 1.5597 |
+
+## A 0.05 µs runt on pd (pd_pulse with --at t_width=5e-8)
+
+| Corner | runt wake-up (µs) | runt overshoot (mV) |
+|---|---|---|
+| tt | 6.4596 | 21.618 |
+| slow | 7.5776 | 7.3361 |
+| fast | 4.9268 | 0.72445 |
 
 ## Runs without a figure
 
 Every run printed every figure.
 
-Runs: 56. Missing figures: 0. Figures outside their limits: 2.
+Runs: 59. Missing figures: 0. Figures outside their limits: 0.
