@@ -37,6 +37,20 @@ XMSK vg k vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * z is a port so that power-down can set Cc's far plate too, because RZ alone gives it 0.67 us.
 * 70 um sides (9.8 pF) put the crossover near 200 kHz for a loop that settles within the wake-up budget
 XCC x z sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XRZ z vg vss sky130_fd_pr__res_high_po w=2.85 l=600
+* nulling resistor, 14 segments of the core's 1.41/20 unit (68.4 kohm) so that it is drawn as one array
+XRZ1 z rz1 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ2 rz1 rz2 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ3 rz2 rz3 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ4 rz3 rz4 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ5 rz4 rz5 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ6 rz5 rz6 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ7 rz6 rz7 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ8 rz7 rz8 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ9 rz8 rz9 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ10 rz9 rz10 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ11 rz10 rz11 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ12 rz11 rz12 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ13 rz12 rz13 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRZ14 rz13 vg vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 .ends liaison_ref_amp
