@@ -1,22 +1,10 @@
 * liaison_ref line regulation, 1.4 to 1.98 V
 
 .include ../netlist/liaison_ref.spice
+xref vdd 0 pd vref liaison_ref
+.include conditions.inc
 
 .param vdd=1.8
-
-* core conduction bounds, enabled
-.csparam idd_min=3u idd_max=40u vref_min=0.3
-
-* supply and power-down input
-vdd vdd 0 dc {vdd}
-vpd pd_drive 0 0
-rpd pd_drive pd 2k
-
-xref vdd 0 pd vref liaison_ref
-
-* load
-xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

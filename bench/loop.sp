@@ -1,26 +1,14 @@
 * liaison_ref phase margin, gate line broken between the amplifier and the core
 
 .include ../netlist/liaison_ref.spice
+xref vdd 0 pd vref vg_amp vg_core liaison_ref_split
+.include conditions.inc
 
 .param vdd=1.8
-
-* core conduction bounds, enabled
-.csparam idd_min=3u idd_max=40u vref_min=0.3
-
-* supply and power-down input
-vdd vdd 0 dc {vdd}
-vpd pd_drive 0 0
-rpd pd_drive pd 2k
-
-xref vdd 0 pd vref vg_amp vg_core liaison_ref_split
 
 * Tian probe, 0 V and 0 A at DC so that the bias point is the closed loop's
 vtian vg_amp vg_core dc 0 ac 1
 itian 0 vg_amp dc 0 ac 0
-
-* load
-xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1

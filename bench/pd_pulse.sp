@@ -1,28 +1,17 @@
 * liaison_ref wake-up after a 0.2 us pd pulse
 
 .include ../netlist/liaison_ref.spice
+xref vdd 0 pd vref liaison_ref
+.include conditions.inc
 
 .param vdd=1.8
-.param t_rise=10u t_pulse=200u t_width=0.2u t_edge=1n
+.param t_pulse=200u t_width=0.2u t_edge=1n
 .param pulse_end={t_pulse + t_edge + t_width}
 .csparam pulse_end={pulse_end} t_pulse={t_pulse} t_width={t_width} t_end={pulse_end + 60u}
 
 * pd pulse after the reference has settled, left out of the settled run
 .param pd_on=0
-
-* core conduction bounds, enabled
-.csparam idd_min=3u idd_max=40u vref_min=0.3
-
-* supply and power-down input
-vdd vdd 0 pwl(0 0 {t_rise} {vdd})
-vpd pd_drive 0 pwl(0 0 {t_pulse} 0 {t_pulse + t_edge} {pd_on*vdd} {pulse_end} {pd_on*vdd} {pulse_end + t_edge} 0)
-rpd pd_drive pd 2k
-
-xref vdd 0 pd vref liaison_ref
-
-* load
-xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.param pd_high={pd_on*vdd} pd_assert={t_pulse} pd_assert_edge={t_edge} pd_release={pulse_end} pd_release_edge={t_edge}
 
 .control
 set num_threads=1

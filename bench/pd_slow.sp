@@ -1,9 +1,11 @@
 * liaison_ref power-down and wake-up on 1 ms pd edges
 
 .include ../netlist/liaison_ref.spice
+xref vdd 0 pd vref liaison_ref
+.include conditions.inc
 
 .param vdd=1.8
-.param t_rise=10u t_pd=200u t_edge=1m t_hold=300u
+.param t_pd=200u t_edge=1m t_hold=300u
 .param t_fall={t_pd + t_edge + t_hold}
 
 * power-down current over the last 50 us of the hold, and the start of the falling edge
@@ -12,20 +14,7 @@
 
 * pd after the running state, low in the settled run and through power-down in the edge run
 .param pd_on=0
-
-* core conduction bounds, enabled
-.csparam idd_min=3u idd_max=40u vref_min=0.3
-
-* supply and power-down input
-vdd vdd 0 pwl(0 0 {t_rise} {vdd})
-vpd pd_drive 0 pwl(0 0 {t_pd} 0 {t_pd + t_edge} {pd_on*vdd} {t_fall} {pd_on*vdd} {t_fall + t_edge} 0)
-rpd pd_drive pd 2k
-
-xref vdd 0 pd vref liaison_ref
-
-* load
-xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.param pd_high={pd_on*vdd} pd_assert={t_pd} pd_assert_edge={t_edge} pd_release={t_fall} pd_release_edge={t_edge}
 
 .control
 set num_threads=1

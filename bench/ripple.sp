@@ -1,27 +1,19 @@
 * liaison_ref 10 kHz supply ripple in a transient
 
 .include ../netlist/liaison_ref.spice
+xref vdd 0 pd vref liaison_ref
+.include conditions.inc
 
 .param vdd=1.8
 .param ripple=10m
-
-* core conduction bounds, enabled
-.csparam idd_min=3u idd_max=40u vref_min=0.3
-
-* supply with 10 mV of ripple from 200 us, after the start-up has settled
-vdd vdd 0 sin({vdd} {ripple} 10k 200u)
-vpd pd_drive 0 0
-rpd pd_drive pd 2k
-
-xref vdd 0 pd vref liaison_ref
-
-* load
-xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.csparam ripple_offset={vdd} ripple_amplitude={ripple}
 
 .control
 set num_threads=1
 save vref vdd vdd#branch
+
+* supply with 10 mV of ripple from 200 us, after the start-up has settled, from its DC value
+alter @vdd[sin] = [ $&ripple_offset $&ripple_amplitude 10k 200u ]
 tran 100n 600u 0 100n
 
 * last three whole periods

@@ -1,23 +1,13 @@
 * liaison_ref V_REF and the core's node voltages after power-up
 
 .include ../netlist/liaison_ref.spice
+xref vdd 0 pd vref liaison_ref
+.include conditions.inc
 
 .param vdd=1.8
-.param t_rise=10u
 
-* core conduction bounds, enabled, with M5 on its diode above na_min
-.csparam idd_min=3u idd_max=40u vref_min=0.3 na_min=0.3
-
-* supply and power-down input
-vdd vdd 0 pwl(0 0 {t_rise} {vdd})
-vpd pd_drive 0 0
-rpd pd_drive pd 2k
-
-xref vdd 0 pd vref liaison_ref
-
-* load
-xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* M5 on its diode above na_min
+.csparam na_min=0.3
 
 .control
 set num_threads=1

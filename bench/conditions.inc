@@ -1,0 +1,28 @@
+* liaison_ref bench conditions: supply, pd drive, load and core conduction bounds
+* The deck instantiates the macro (xref vdd 0 pd vref liaison_ref, or the split one in
+* the loop bench), because ngspice-45 loses the kit's parameters in any deck with .if.
+* vdd is never set here, since a default in this file would override the one in
+* signoff's header. The parameters below are defaults. A deck sets its own after the
+* .include line, because the last definition wins, and refers to parameters in braces
+* only, because ngspice loses unbraced names once a parameter is defined twice.
+*   t_rise                        supply ramp from 0 V in a transient
+*   vdd_ac                        AC magnitude on the supply
+*   pd_high                       pd drive while asserted (0: held low)
+*   pd_assert, pd_assert_edge     start and length of pd's rising edge
+*   pd_release, pd_release_edge   start and length of its falling edge
+.param t_rise=10u vdd_ac=0
+.param pd_high=0 pd_assert=1 pd_assert_edge=1n pd_release=2 pd_release_edge=1n
+
+* core conduction bounds, enabled
+.csparam idd_min=3u idd_max=40u vref_min=0.3
+
+* supply: DC value for op, dc, ac and noise, a ramp for a transient
+vdd vdd 0 dc {vdd} ac {vdd_ac} pwl(0 0 {t_rise} {vdd})
+
+* pd through the driver's source impedance, never asserted by default (1 s is past every run)
+vpd pd_drive 0 pwl(0 0 {pd_assert} 0 {pd_assert + pd_assert_edge} {pd_high} {pd_release} {pd_high} {pd_release + pd_release_edge} 0)
+rpd pd_drive pd 2k
+
+* load
+xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
