@@ -1,4 +1,4 @@
-"""Render build/gds/liaison_ref_core.gds to doc/liaison_ref_core_layout.png with KLayout ($PYTHON_EXE)."""
+"""Render the drawn cells in build/gds to doc/CELL_layout.png with KLayout ($PYTHON_EXE)."""
 
 import os
 from pathlib import Path
@@ -8,9 +8,10 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-view = lay.LayoutView()
-view.load_layout(str(ROOT / "build/gds/liaison_ref_core.gds"), 0)
-view.load_layer_props(str(LAYER_PROPERTIES))
-view.max_hier()
-view.zoom_fit()
-view.save_image(str(ROOT / "doc/liaison_ref_core_layout.png"), 800, 600)
+for name in ("liaison_ref_core", "liaison_ref_amp"):
+    view = lay.LayoutView()
+    view.load_layout(str(ROOT / f"build/gds/{name}.gds"), 0)
+    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(ROOT / f"doc/{name}_layout.png"), 800, 600)
