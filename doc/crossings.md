@@ -4,8 +4,8 @@
 The corners of the sign-off run are tt, slow and fast. Here we run the short benches once more at the
 crossings that the specification's ranges allow but that no sign-off corner holds, and the pd edge
 benches at the sign-off corners. Every case was run by `signoff sim bench/crossings.toml BENCH --corner NAME
---samples 0` in a run folder of its own under build/crossings/, on commit 30ff375.
-signoff sim reported 'Schematic of liaison_ref_amp, liaison_ref_startup, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
+--samples 0` in a run folder of its own under build/crossings/, on commit a2018a0.
+signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
 
 ## Corners
 
@@ -61,32 +61,32 @@ pulse's falling edge.
 
 | Corner | V_REF (mV) | wake-up (µs) | wake overshoot (mV) | ramp wake-up (µs) | after the ramp (µs) | ramp overshoot (mV) | phase margin (°) | crossover (kHz) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_low_cold | 492.41 | 4.7625 | 0.47157 | 14.707 | 4.707 | 6.2587e-06 | 86.29 | 357.31 | 54.419 |
-| sf_low_hot | 491.97 | 7.0838 | 11.205 | 16.198 | 6.1979 | 14.279 | 70.391 | 151.68 | 52.552 |
-| sf_high_cold | 476.52 | 7.4892 | 0.00050772 | 16.529 | 6.5293 | 0.040123 | 96.688 | 308.66 | 54.1 |
-| sf_high_hot | 470.09 | 7.4842 | 1.1623 | 17.526 | 7.5262 | 2.3053 | 75.558 | 110.66 | 49.841 |
-| fs_low_cold | 529.32 | 4.2091 | 0.0036888 | 12.836 | 2.8363 | 1.3114 | 79.842 | 347.11 | 56.537 |
-| fs_low_hot | 532.31 | 6.9871 | 4.2598 | 16.126 | 6.1263 | 4.6746 | 67.457 | 148.53 | 48.335 |
-| fs_high_cold | 513.05 | 6.4039 | 0.17637 | 14.741 | 4.7407 | 0.63078 | 91.222 | 289.96 | 53.078 |
-| fs_high_hot | 510.46 | 8.3308 | 0.33887 | 17.139 | 7.1386 | 0.40949 | 73.543 | 107.52 | 46.993 |
-| ss_low_cold | 524.72 | 4.1565 | 0.061928 | 13.574 | 3.5743 | 1.1812 | 86.511 | 382.97 | 57.319 |
-| ff_low_hot | 499.21 | 7.3278 | 12.603 | 16.063 | 6.0632 | 15.79 | 67.309 | 144.88 | 50.42 |
+| sf_low_cold | 492.41 | 4.7877 | 0.88506 | 15.01 | 5.0101 | 1.2839e-05 | 85.872 | 340.51 | 54.957 |
+| sf_low_hot | 491.97 | 7.4299 | 11.419 | 16.503 | 6.5029 | 13.969 | 70.229 | 144.23 | 53.294 |
+| sf_high_cold | 476.52 | 7.1939 | 0.15141 | 17.482 | 7.482 | 1.1917e-05 | 95.8 | 295.66 | 54.917 |
+| sf_high_hot | 470.09 | 8.017 | 0.5245 | 16.192 | 6.1922 | 1.9966 | 75.1 | 106.31 | 50.576 |
+| fs_low_cold | 529.33 | 4.351 | 0.0057927 | 13.057 | 3.0569 | 0.82771 | 79.632 | 330.51 | 57.441 |
+| fs_low_hot | 532.16 | 7.1183 | 3.4097 | 16.278 | 6.278 | 3.7969 | 67.408 | 140.87 | 48.501 |
+| fs_high_cold | 513.07 | 6.4273 | 0.37346 | 15.416 | 5.4164 | 0.015703 | 90.576 | 277.49 | 53.767 |
+| fs_high_hot | 510.33 | 8.6377 | 0.20277 | 17.552 | 7.552 | 0.21115 | 73.17 | 103.03 | 47.288 |
+| ss_low_cold | 524.73 | 4.317 | 0.10429 | 14.145 | 4.1445 | 2.0409 | 85.905 | 362 | 58.268 |
+| ff_low_hot | 499.18 | 7.4153 | 13.941 | 16.092 | 6.0917 | 11.628 | 67.333 | 138.04 | 50.875 |
 
 ## pd edges
 
 | Corner | 1 ms edge wake-up (µs) | 1 ms edge overshoot (mV) | power-down current (µA) | pulse wake-up (µs) | pulse overshoot (mV) |
 |---|---|---|---|---|---|
-| tt | 4.1711 | 1.9021 | 7.2372e-05 | 5.9199 | 6.9687 |
-| slow | 7.7149 | 4.0264 | 4.187e-05 | 6.4691 | 0.19548 |
-| fast | 5.2455 | 0.045945 | 0.010903 | 5.0903 | 1.5597 |
+| tt | 4.474 | 0.93456 | 7.69e-05 | 5.9462 | 4.8999 |
+| slow | 5.9036 | 1.6522 | 4.689e-05 | 6.7184 | 0.1433 |
+| fast | 5.7916 | 0.00050021 | 0.010909 | 5.2988 | 0.34828 |
 
 ## A 0.05 µs runt on pd (pd_pulse with --at t_width=5e-8)
 
 | Corner | runt wake-up (µs) | runt overshoot (mV) |
 |---|---|---|
-| tt | 6.4596 | 21.618 |
-| slow | 7.5776 | 7.3361 |
-| fast | 4.9268 | 0.72445 |
+| tt | 6.6597 | 24.163 |
+| slow | 7.7791 | 8.7475 |
+| fast | 5.155 | 0.42885 |
 
 ## Runs without a figure
 
