@@ -5,10 +5,10 @@ The plan was reviewed before any design work, and a second reading of the plan a
 added two cases (DR11 and DR12). The start-up and second stage were then redesigned, and that change
 was reviewed in the same way (DR13 to DR15). Each finding below names the run that covers it.
 
-Figures are from `signoff run signoff/liaison_ref.toml` on commit c27cf09, with the core extracted from
-its layout and the amplifier, start-up and power-down cells as schematics with estimated wire loads,
-unless a single `signoff sim` run or the recorded crossings run (doc/crossings.md, `make crossings`)
-is named. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R
+Figures are from `signoff run signoff/liaison_ref.toml` on commit f064828, with the core and the
+amplifier extracted from their layouts and the start-up and power-down cells as schematics with
+estimated wire loads, unless a single `signoff sim` run on commit 2064f8b or the recorded crossings
+run (doc/crossings.md, `make crossings`) is named. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R
 and C, 1.98 V, 125 °C).
 
 .. list-table::
@@ -26,15 +26,15 @@ and C, 1.98 V, 125 °C).
        pole, so most supply ripple reaches the mirrors' V_SG (8 to 16 dB at tt).
      - Native nfet_05v0_nvt pair with a pfet_01v8_lvt mirror load, and a pfet_01v8_lvt output device
        from vdd with an NMOS sink, so x and vg both follow vdd.
-     - psrr row at every corner: 50.8 dB worst (fast). Ripple bench at tt, 20 mV peak to
-       peak at 10 kHz (`signoff sim signoff/liaison_ref.toml ripple --corner tt`): 52.7 dB.
+     - psrr row at every corner: 51.4 dB worst (fast). Ripple bench at tt, 20 mV peak to
+       peak at 10 kHz (`signoff sim signoff/liaison_ref.toml ripple --corner tt`): 53.4 dB.
    * - DR2
      - serious
      - The Miller zero, the pole at vg and node B's pole take 24° to 44° of margin at a 100 kHz
        crossover.
      - Nulling resistor of about 69 kΩ in series with a 15 pF Cc, a second stage of about 3.3 µA, and
        the crossover set after all three (doc/failures/loop-crossover.rst).
-     - phase_margin row at every corner: 69.1° to 97.1° by Tian's method, and the loop bench at
+     - phase_margin row at every corner: 69.1° to 96.0° by Tian's method, and the loop bench at
        the ten crossings of doc/crossings.md.
    * - DR3
      - serious
@@ -42,7 +42,7 @@ and C, 1.98 V, 125 °C).
      - Power-down ties x and vg to vdd. Because x and vg sit at different V_SG in operation, the
        start-up also pulls x up during the kick so that Cc takes its charge early
        (doc/failures/wake-cc-charge.rst).
-     - wake row at every corner: 4.3 to 6.5 µs. The wake bench at ss with low R and C, 1.4 V,
+     - wake row at every corner: 4.3 to 6.7 µs. The wake bench at ss with low R and C, 1.4 V,
        −40 °C is in doc/crossings.md.
    * - DR4
      - serious
@@ -50,13 +50,13 @@ and C, 1.98 V, 125 °C).
      - As DR3. The release level is sized at ff, 125 °C and checked at ss, −40 °C, at 1.4 and 1.98 V.
      - The start-up now lets go on a copy of the core current times a resistor of the core's
        kind (DR13 to DR15 and doc/failures/slow-ramp-release.rst). wake row at the slow corner:
-       6.5 µs. The released s stays below 9 mV at every corner
+       6.7 µs. The released s stays below 9 mV at every corner
        (`signoff sim signoff/liaison_ref.toml gmid --schematic` at tt, slow and fast).
    * - DR5
      - serious
      - From a 10 µs supply ramp at the slow corner, settling ends near 25 µs.
      - Start-up acts from about 1.1 V, and Cc takes its charge in the kick.
-     - wake_ramp row at every corner: 12.9 to 16.2 µs (16.2 µs at slow), and the ramp bench at
+     - wake_ramp row at every corner: 12.5 to 16.2 µs (16.2 µs at slow), and the ramp bench at
        the ten crossings of doc/crossings.md.
    * - DR6
      - serious
@@ -80,7 +80,7 @@ and C, 1.98 V, 125 °C).
      - The characterisation solve gives R2/R1 = 2.67, and simulation refined it to 2.40
        (doc/failures/plan-resistor-values.rst).
      - tests/test_char.py and the tables in char/tables. With the 10/5 unit of the centred core
-       R2/R1 is 166/32. tc row: 35.5 ppm/°C at tt, 49.5 worst (fast).
+       R2/R1 is 166/32. tc row: 35.6 ppm/°C at tt, 49.1 worst (fast).
    * - DR9
      - minor
      - A pd pulse under 0.6 µs leaves na above the release level.
@@ -91,7 +91,7 @@ and C, 1.98 V, 125 °C).
      - A pfet_01v8_lvt input pair leaves the tail 0.15 V at 1.4 V, ss, −40 °C.
      - Native input pair.
      - op row at the slow corner: 508.4 mV, and the tail node at 0.17 V at tt, slow and fast
-       (`signoff sim signoff/liaison_ref.toml gmid --schematic`). line row: 0.61 mV worst.
+       (`signoff sim signoff/liaison_ref.toml gmid --schematic`). line row: 0.62 mV worst.
    * - DR11
      - serious
      - From the slow-corner supply ramp, start-up acting at 1.2 V plus kick, recharge, loop and output
@@ -127,7 +127,7 @@ and C, 1.98 V, 125 °C).
      - None kept. Hysteresis on the sense (an nfet_01v8_lvt 10/1 switched in by sb) cut the kicks
        but raised the wake overshoot at tt from 1.6 to 11.7 mV in a scratch run, so it was not built
        in. The overshoot rows hold the effect of the kicks at 25 mV.
-     - wake_overshoot, ramp_overshoot and startup_overshoot rows at every corner (9.7 mV worst, the
+     - wake_overshoot, ramp_overshoot and startup_overshoot rows at every corner (4.6 mV worst, the
        10 µs ramp at tt), and the wake and ramp benches at the crossings in doc/crossings.md.
    * - DR15
      - minor
