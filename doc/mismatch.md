@@ -2,9 +2,9 @@
 # Mismatch of V_REF
 
 V_REF was simulated for 300 mismatch samples of the op bench at tt (1.8 V, 27 °C), with fixed
-seeds, by `signoff sim signoff/liaison_ref.toml op --corner tt --samples 300 --out build/mismatch/op` on commit 95384b2 with uncommitted changes.
+seeds, by `signoff sim signoff/liaison_ref.toml op --corner tt --samples 300 --out build/mismatch/op` on commit 3dfbefc.
 signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its
-extracted layout. The run took 30 minutes on two cores.
+extracted layout. The run took 34 minutes on two cores.
 
 | Figure | Value (mV) |
 |---|---|
