@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from sim import ngspice  # noqa: E402
 
+import batch  # noqa: E402
+
 CONFIG = "signoff/liaison_ref.toml"
 SAMPLES = 300
 RUN = "build/mismatch/op"
@@ -353,15 +355,6 @@ def shares(found):
 
 # Document
 
-def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
-
-
 def netlists(run_log):
     said = re.findall(r"(?m)^Not a sign-off\. (.*?); runs in", run_log)
     return f"signoff sim reported '{said[-1]}'" if said else "signoff sim did not say which netlists it simulated"
@@ -375,7 +368,7 @@ def document(monte, seconds, groups, linear, found, run_log):
         "# Mismatch of V_REF",
         "",
         f"V_REF was simulated for {SAMPLES} mismatch samples of the op bench at tt (1.8 V, 27 °C), with fixed",
-        f"seeds, by `signoff sim {CONFIG} op --corner tt --samples {SAMPLES} --out {RUN}` on {revision()}.",
+        f"seeds, by `signoff sim {CONFIG} op --corner tt --samples {SAMPLES} --out {RUN}` on {batch.revision()}.",
         f"{netlists(run_log)}; a listed cell that it does not name as a schematic is simulated from its",
         f"extracted layout. The run took {seconds / 60:.0f} minutes on two cores.",
         "",

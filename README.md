@@ -24,6 +24,7 @@ solved from characterisation tables for the first cut and then centred in simula
   │ clamps   │  │ sense on │  │ ─► vg    │  │ R1 R2 R3    │    one gate
   │          │  │ a copy   │  │ keep-    │  │ (drawn)     │
   │          │  │ of I_A   │  │ alive    │  │             │
+  │          │  │          │  │ (drawn)  │  │             │
   └────┬─────┘  └────┬─────┘  └────┬─────┘  └──────┬──────┘
        └─────────────┴─────┬───────┴───────────────┘
                           vss
@@ -47,97 +48,122 @@ x and Cc's far plate z to vdd, and clears vref, na, s and c.
 
 ## Results
 
-The core is drawn (layout/liaison_ref_core.py) and every row below simulates its extraction; the
-amplifier, start-up and power-down cells are still schematics with estimated wire loads. The figures
-come from `signoff run signoff/liaison_ref.toml` and `signoff run signoff/liaison_ref_core.toml` on
-commit c27cf09. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast
-(ff, low R and C, 1.98 V, 125 °C). signoff prints the rows of the first run as met "on the
-schematic" because three of the four leaves are still schematics, and notes that those three alone
-are simulated without a layout.
+doc/datasheet.md gives every figure as min, typ and max with its source and run, the noise, the
+supply-rejection curve to 10 MHz, the 300-sample mismatch split, the model and its cards. The table
+below follows it. The core and the amplifier are drawn, and every row simulates their extractions,
+with the start-up and power-down cells still schematics with estimated wire loads ("extracted" below).
+The figures come from `signoff run` on each configuration in signoff/ (`make signoff`) on commit
+f064828, which CI repeats. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C)
+and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the rows of the models configuration
+as met "on the schematic", because two of the four cells are still schematics.
 
 | Figure | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| V_REF (mV) | 490 to 510 at tt, 460 to 540 | 499.4 | 508.4 | 499.8 | core extracted, other cells schematic | met |
-| Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.5 | 44.2 | 49.5 | core extracted, other cells schematic | met, stretch met |
-| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.32 | 0.23 | 0.61 | core extracted, other cells schematic | met |
-| Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 52.7 | 54.9 | 50.8 | core extracted, other cells schematic | met |
-| Phase margin, Tian's method at the amplifier output (°) | ≥ 55 | 80.7 | 97.1 | 69.1 | core extracted, other cells schematic | met |
-| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 4.3 | 6.5 | 5.2 | core extracted, other cells schematic | met, stretch missed at slow and fast |
-| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 13.9 | 16.2 | 12.9 | core extracted, other cells schematic | met |
-| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 3.9 | 6.2 | 2.9 | core extracted, other cells schematic | stretch missed at slow |
-| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.2 | 0.14 | 0.09 | core extracted, other cells schematic | met |
-| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 9.7 | 0.01 | 4.7 | core extracted, other cells schematic | met |
-| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.07 | 0.04 | 0.09 | core extracted, other cells schematic | met |
-| Supply current (µA) | ≤ 16 at tt | 13.7 |  |  | core extracted, other cells schematic | met |
-| Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.011 | core extracted, other cells schematic | met |
-| V_REF after a 1 ms supply ramp (mV) | 460 to 540 | 499.4 | 508.4 | 499.8 | core extracted, other cells schematic | met |
-| σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 5.79 |  |  | core extracted, other cells schematic | met |
-| Model against transistors (mV) | ≤ 1 |  |  |  | none yet | not built, in signoff/pending |
-| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.5 | 44.2 | 49.5 | core extracted, `signoff run signoff/liaison_ref_core.toml` | met |
+| V_REF (mV) | 490 to 510 at tt, 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
+| Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.6 | 44.3 | 49.1 | extracted | met, stretch met |
+| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.32 | 0.23 | 0.62 | extracted | met |
+| Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 53.4 | 55.8 | 51.4 | extracted | met |
+| Phase margin, Tian's method at the amplifier output (°) | ≥ 55 | 80.4 | 96.0 | 69.1 | extracted | met |
+| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 4.3 | 6.7 | 5.9 | extracted | met, stretch missed at slow and fast |
+| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 13.7 | 16.2 | 12.5 | extracted | met |
+| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 3.7 | 6.2 | 2.5 | extracted | stretch missed at slow |
+| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.5 | 0.06 | 0.0003 | extracted | met |
+| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 4.6 | 0.06 | 2.1 | extracted | met |
+| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 0.08 | extracted | met |
+| Supply current (µA) | ≤ 16 at tt | 13.7 |  |  | extracted | met |
+| Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.011 | extracted | met |
+| V_REF after a 1 ms supply ramp (mV) | 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
+| σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 6.63 |  |  | extracted | met |
+| Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.445 | 0.476 | 0.460 | model and extracted | met |
+| Model less transistors, line change (mV) | ≤ 0.5 (project row) | 0.030 | 0.011 | 0.097 | model and extracted | met |
+| Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.052 | 0.029 | 0.031 | model and extracted | met |
+| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.003 | 0.006 | 0.011 | model and extracted | met |
+| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.5 | 44.2 | 49.5 | extracted core, `signoff run signoff/liaison_ref_core.toml` | met |
+| Phase margin with the drawn amplifier alone, phase_margin_amp (°) | ≥ 55 | 81.8 | 99.8 | 69.9 | extracted amplifier, `signoff run signoff/liaison_ref_amp.toml` | met |
 
-The overshoot rows are the project's own: the peak of V_REF above the value that a settled run at the
-same corner ends on. The model row waits for the Verilog-A model.
+The overshoot rows are the project's own: the peak of V_REF above the value that a settled run at
+the same corner ends on. So are the three model rows on differences, whose reasons are in
+signoff/liaison_ref.toml. The model bench fits the core's own nodes, never V_REF, so its 1 mV row
+tests the core's equation. Three planted faults are caught: the keep-alive left on in power-down
+(pd_current), one R3 segment too many (model) and one R1 segment left out of the drawn core (LVS).
 
-![V_REF against temperature](doc/vref_temperature.png) ![Wake-up at tt](doc/wake.png)
+![V_REF against temperature](doc/vref_temperature.png) ![Supply rejection](doc/psrr_frequency.png)
+![Wake-up](doc/wake.png)
 
-Both plots are from the schematic, core included, made by `python3 doc/plot_curves.py` (matplotlib,
-which CI does not install). The kinks in the first 2 µs of the wake-up are the start-up firing again
-before it lets go (doc/design_review.rst, DR14).
+The curves are made by `make plots` from `signoff sim` runs of the models configuration, so they are
+extracted, and the model is drawn beside the transistors. The steps in the first 4 µs of the
+wake-up are the start-up firing again before it lets go (doc/design_review.rst, DR14).
 
-### The drawn core
+### The drawn cells
 
-![Core layout](doc/liaison_ref_core_layout.png)
+![Core layout](doc/liaison_ref_core_layout.png) ![Amplifier layout](doc/liaison_ref_amp_layout.png)
 
 The core is 131.0 × 168.4 µm, 22,064 µm² as signoff measures it (every layer's bounding box). M5 and
 the four M8 units sit in one common-centroid row with dummies inside a p-tap ring. The six mirror
 units, each drawn as two halves, form a second common-centroid group in an n-well with an n-tap ring.
 R1, R2 and R3 are 220 equal segments of 1.41 × 20 µm, interleaved along a serpentine order in one
 array of four rows with a dummy at each row end (about 12,700 µm²), and CA sits beside the mirror.
-DRC (KLayout and Magic), LVS and extraction pass. The picture is made by `make layout-png`.
 
-### Crossings and spread
+The amplifier is 158.9 × 89.8 µm, 14,262 µm². Its native pair is split into w = 4 fingers crossed
+over two rows about one centroid, in hvi 3 µm from the n-well, the mirror load is drawn as ABBA
+halves, the output units have a row of their own, and the sinks and tails alternate in one row.
+RZ's 14 segments form one array with a dummy at each end beside the 70 × 70 µm Cc. Both cells pass
+DRC (KLayout and Magic), LVS and extraction. The pictures are made by `make layout-png`.
+
+### Crossings, spread and mismatch
 
 `make crossings` runs op, wake, ramp, loop and psrr at ten crossings of process, passives and
 temperature at 1.4 V, and the 1 ms pd edge, the 0.2 µs pd pulse and a 0.05 µs runt at tt, slow and
-fast. doc/crossings.md records every figure, misses included. Every case printed every figure and none is outside its
-limit. V_REF stays between 470.1 mV (sf, high R and C, 125 °C) and 532.3 mV (fs, low R and C, 125 °C),
-so 10.1 mV are left below the window and 7.7 mV above it, against the 10 mV we aimed for. The 62 mV
-spread of V_REF over the crossings is wider than 80 − 2 × 10 mV, so no centring gives 10 mV on both
-sides. The slowest crossing wakes from a 10 µs ramp in 17.5 µs, the largest overshoot is 15.8 mV (ff,
-low R and C, 1.4 V, 125 °C, ramp) and 21.6 mV after a 0.05 µs runt at tt, and the lowest phase margin
-is 67.3°.
+fast, with the core and amplifier extracted. doc/crossings.md records every figure, misses included.
+Every case printed every figure and none is outside its limit. V_REF stays between 470.1 mV (sf,
+high R and C, 125 °C) and 532.2 mV (fs, low R and C, 125 °C), so 10.1 mV are left below the window and
+7.8 mV above it, against the 10 mV we aimed for. The 62 mV spread is wider than 80 − 2 × 10 mV, so
+no centring gives 10 mV on both sides. The slowest crossing wakes from a 10 µs ramp in 17.6 µs, the
+lowest phase margin is 67.3°, and the largest overshoot is 24.2 mV, after a 0.05 µs runt on pd at
+tt, close to the 25 mV target.
 
-`make spread` splits V_REF into its V_GS5 and ΔV_GS terms at seven cases (doc/spread.md). The
-resistor corner now moves V_REF by +11.2 and −8.5 mV (+16.9 and −12.4 mV in the first circuit), and
-the NMOS threshold by ±14.5 (ss, ff) and ±19.3 mV (sf, fs).
+`make spread` splits V_REF into its V_GS5 and ΔV_GS terms at seven cases (doc/spread.md, run before
+the amplifier was drawn). The resistor corner moves V_REF by +11.2 and −8.5 mV, and the NMOS
+threshold by ±14.5 (ss, ff) and ±19.3 mV (sf, fs).
 
-signoff/pending lists every missed figure and every part that is not built yet, and the sign-off run
-ends SIGNOFF OPEN until that list is empty. Design failures met on the way are in doc/failures, and
-the design review findings with the run that covers each are in doc/design_review.rst.
+`make mismatch` runs 300 mismatch samples at tt and splits σ² by matched group (doc/mismatch.md):
+σ is 6.70 mV (mean 499.31 mV, range 477.69 to 515.95 mV) against 8 mV. The amplifier's mirror load
+gives 40 % of σ², the core's PMOS mirror 28 %, M5 and M8 17 %, the native pair 14 % and the resistor
+array under 1 %.
+
+signoff/pending lists every missed figure and every part that is not built yet. Design failures met
+on the way are in doc/failures, and the design review findings with the run that covers each are in
+doc/design_review.rst.
 
 ## Running it
 
-The sign-off needs `signoff`, the project's sign-off tool, with ngspice, Magic, Netgen, KLayout and the
-sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. The tests and the
-layout need python3 with numpy, pytest and gdstk 1.0.3.
+The sign-off needs `signoff`, the project's sign-off tool, with ngspice, OpenVAF, Magic, Netgen,
+KLayout and the sky130A kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
+The tests and the layout need python3 with numpy, pytest and gdstk 1.0.3, and the plots matplotlib.
 
     make test        # unit tests, then the sign-off, then signoff/pending
-    make signoff     # draws the core, then signoff run on each configuration in signoff/
-    make gds         # build/gds/liaison_ref_core.gds from layout/liaison_ref_core.py
+    make signoff     # draws both cells, compiles the model, then signoff run on each configuration
+    make gds         # build/gds/ from layout/liaison_ref_core.py and layout/liaison_ref_amp.py
+    make model       # build/model/liaison_ref.osdi from model/liaison_ref.va
+    make cards       # model/liaison_ref_{tt,slow,fast}.spice from the model bench (not in CI)
     make crossings   # the recorded crossings run, doc/crossings.md (not in CI)
     make spread      # the recorded spread run, doc/spread.md (not in CI)
+    make mismatch    # 300 mismatch samples and their split, doc/mismatch.md (not in CI)
+    make plots       # the curves and layout pictures in doc/ (not in CI)
 
 While designing, one bench at one corner runs with
-`signoff sim signoff/liaison_ref.toml BENCH --corner tt`.
+`signoff sim signoff/liaison_ref.toml BENCH --corner tt`, after `make model`, because every
+simulation of that configuration loads the compiled model.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | netlist/ | the four leaf cells and the top level `liaison_ref.spice`, which includes them and adds the wire loads; `liaison_ref_core.spice` is written by `make_core.py`, which holds every core size |
-| layout/ | `liaison_ref_core.py`, the gdstk script of the drawn core |
-| bench/ | ngspice decks, one per bench, `measure.py` for the transient figures, and the crossings and spread runs (`crossings.toml`, `spread.toml`, `crossings.py`, `spread.py`, `batch.py`) |
+| layout/ | `liaison_ref_core.py` and `liaison_ref_amp.py`, the gdstk scripts of the drawn cells |
+| model/ | `liaison_ref.va`, the Verilog-A model, and its cards at the three corners |
+| bench/ | ngspice decks, one per bench, with the shared conditions in `conditions.inc`; `measure.py` for the transient figures; `model.py`, the model bench; the crossings, spread and mismatch runs |
 | char/ | device characterisation (`characterise.py`), the resistor solve (`solve.py`) and their generated tables, made for the first cut's 5/10 NMOS unit; the 10/5 unit was centred in simulation |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs we write, tests/faults the planted faults |
-| doc/ | design review table, design failure notes, the crossings and spread records, and the plots with their scripts |
+| doc/ | the datasheet, design review table, design failure notes, the crossings, spread and mismatch records, and the plots with their scripts |

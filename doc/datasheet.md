@@ -1,0 +1,255 @@
+# liaison-ref datasheet
+
+liaison-ref is a SKY130 hard macro that gives an untrimmed reference voltage of about 0.5 V to the
+laser-bias DAC and the loss-of-signal detector of an optical-link transceiver. It is all CMOS: two
+diode-connected nfet_01v8_lvt devices with a 1:4 width ratio make a CTAT and a PTAT voltage, three
+res_high_po strings turn them into currents, and a PMOS mirror copies their sum into R3.
+
+    V_REF = (N·R3/R2)·(V_GS5 + (R2/R1)·ΔV_GS),   N = 4, R1 : R2 : R3 = 32 : 166 : 22 unit segments
+
+A two-stage Miller amplifier holds the two core nodes equal, a start-up cell kicks the loop out of
+its zero-current state and lets go on a copy of the core current, and a power-down cell stops every
+branch and holds the output at vss. There is no clock and no logic. Power-down is a single pin with
+a Schmitt input, and the macro wakes within 20 µs of its release.
+
+## Pins
+
+| Pin | Direction | V_min | V_max | Description |
+|---|---|---|---|---|
+| vdd | supply | 1.4 V | 1.98 V | 1.8 V nominal |
+| vss | ground | 0 V | 0 V | ground and substrate |
+| pd | input | 0 V | vdd | power-down, active high, from CMOS logic on vdd. A Schmitt input, so slow edges are allowed (thresholds below) |
+| vref | output | 460 mV | 540 mV | reference while enabled, at every corner. Held at vss in power-down. Rated for 5 pF and one input gate |
+
+vref is a high-impedance output (R3 is about 108 kΩ), so it must drive gates and capacitance only.
+A resistive load draws current from R3 and moves V_REF.
+
+## Conditions
+
+Unless a row says otherwise, a figure is taken with the default load and drive:
+
+| Condition | Value |
+|---|---|
+| load on vref | 5 pF cap_mim_m3_1 (49.85 × 49.85 µm) and the gate of an nfet_01v8 of 10/1 µm |
+| pd drive | through 2 kΩ with 1 ns edges |
+| typical corner, tt | tt devices, nominal R and C, 1.8 V, 27 °C |
+| slow corner | ss devices, high R and C, 1.4 V, −40 °C |
+| fast corner | ff devices, low R and C, 1.98 V, 125 °C |
+
+Min and max in the tables are taken over tt, slow and fast, and typ is the tt figure. Rows that
+name another supply or temperature sweep it at each of the three corners.
+
+## Sources and runs
+
+Every figure is one of two kinds:
+
+- **Extracted**: the core and the amplifier are simulated from their extracted layouts (C only),
+  and the start-up and power-down cells, which are not drawn yet, as schematics with junction
+  areas and estimated wire loads. This is how the sign-off configuration simulates the macro.
+  signoff labels these rows "met on the schematic", because two of the four cells are schematics.
+  "Extracted core" and "extracted amplifier" mark the runs of a drawn cell's own configuration,
+  where the other cells are schematics.
+- **Model**: the Verilog-A model of model/liaison_ref.va with the card fitted at the same corner.
+
+The runs, each on the commit named:
+
+| Run | Command | Commit |
+|---|---|---|
+| S1 | `signoff run signoff/liaison_ref.toml` (every row of the specification) | f064828 |
+| S2 | `signoff run signoff/liaison_ref_amp.toml` (the drawn amplifier alone) | f064828 |
+| S3 | `signoff run signoff/liaison_ref_core.toml` (the drawn core alone) | f064828 |
+| D1 | `signoff sim signoff/liaison_ref.toml BENCH --corner C` for noise, psrr_curve, pd_threshold and supply | 2064f8b |
+| D2 | `make mismatch`, 300 samples of the op bench at tt (doc/mismatch.md) | 3dfbefc |
+| D3 | `make crossings` (doc/crossings.md) | a2018a0 |
+
+CI repeats S1 to S3 on every landing.
+
+## Reference voltage
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| V_REF | each corner at its own supply and temperature | 499.4 | 499.4 | 508.4 | mV | 490 to 510 at tt, 460 to 540 | extracted | S1 |
+| V_REF over the crossings | sf, fs, ss and ff with low or high R and C at 1.4 V, −40 and 125 °C | 470.1 | | 532.2 | mV | 460 to 540 | extracted | D3 |
+| Temperature coefficient | −40 to 125 °C at 1.8 V, box method | 35.6 | 35.6 | 49.1 | ppm/°C | ≤ 200 (stretch ≤ 60 at tt) | extracted | S1 |
+| Temperature coefficient, core alone | as above, amplifier as schematic | 35.5 | 35.5 | 49.5 | ppm/°C | ≤ 200 | extracted core | S3 |
+| Line regulation | V_REF change from 1.4 to 1.98 V, worst of −40 and 125 °C | 0.23 | 0.32 | 0.62 | mV | ≤ 3 | extracted | S1 |
+| σ(V_REF), mismatch | tt, 30 samples | | 6.63 | | mV | ≤ 8 | extracted | S1 |
+| σ(V_REF), mismatch | tt, 300 samples | | 6.70 | | mV | | extracted | D2 |
+| V_REF after a 1 ms supply ramp | | 499.4 | 499.4 | 508.4 | mV | 460 to 540 | extracted | S1 |
+
+The slow corner sits 9 mV above tt. Its slow NMOS threshold adds about 15 mV through V_GS5, and its
+high resistors take about 8 mV off through the current level (doc/spread.md). V_REF against
+temperature is drawn below, with the model.
+
+## Supply rejection and noise
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Supply rejection | lowest from 1 Hz to 10 kHz | 51.4 | 53.4 | 55.8 | dB | ≥ 36 | extracted | S1 |
+| Supply rejection | 1 kHz | 61.2 | 71.3 | 71.3 | dB | | extracted | D1 |
+| Supply rejection | 100 kHz | 33.1 | 35.0 | 37.9 | dB | | extracted | D1 |
+| Supply rejection | 1 MHz | 32.1 | 32.7 | 33.7 | dB | | extracted | D1 |
+| Supply rejection | 10 MHz | 41.7 | 42.4 | 42.8 | dB | | extracted | D1 |
+| Supply rejection | lowest from 10 kHz to 10 MHz | 23.7 | 28.5 | 30.4 | dB | | extracted | D1 |
+| Output noise | 10 Hz to 100 kHz, integrated | 103.0 | 121.9 | 149.1 | µV rms | | extracted, `.noise` estimate | D1 |
+| Output noise density | 10 Hz | 2.70 | 3.01 | 3.43 | µV/√Hz | | extracted, `.noise` estimate | D1 |
+| Output noise density | 1 kHz | 417 | 476 | 562 | nV/√Hz | | extracted, `.noise` estimate | D1 |
+| Output noise density | 100 kHz | 299 | 362 | 452 | nV/√Hz | | extracted, `.noise` estimate | D1 |
+
+The rejection falls from about 1 kHz, where the loop gain starts to fall, to 30 to 36 dB between
+100 and 300 kHz. Above the loop's crossover the curve has a notch, and the lowest rejection from
+10 kHz to 10 MHz is 28.5 dB at 1.41 MHz at tt, 23.7 dB at 1.58 MHz at slow and 30.4 dB at 224 kHz
+at fast. No row of the specification covers frequencies above 10 kHz, so a supply with ripple near
+1.5 MHz needs filtering before the macro.
+
+The noise figures are a `.noise` estimate at the operating point, since ngspice's devices make no
+noise in a transient. At tt the density falls from 3.0 µV/√Hz at 10 Hz to 476 nV/√Hz at 1 kHz
+and then stays between 360 and 480 nV/√Hz, so the band above 1 kHz gives most of the integrated
+figure.
+
+## Power-down and wake-up
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Supply current, enabled | | 12.1 | 13.7 | 15.7 | µA | ≤ 16 at tt | extracted | S1 (tt), D1 |
+| Supply current, power-down | from the running state | 0.00006 | 0.00009 | 0.011 | µA | ≤ 0.2 at fast | extracted | S1 (fast), D1 |
+| Wake-up from pd release | to within 2 mV of the settled V_REF | 4.3 | 4.3 | 6.7 | µs | ≤ 20 (stretch ≤ 5) | extracted | S1 |
+| Wake-up from a 10 µs supply ramp | from the start of the ramp | 12.5 | 13.7 | 16.2 | µs | ≤ 20 | extracted | S1 |
+| Wake-up after a 10 µs supply ramp | from the end of the ramp | 2.5 | 3.7 | 6.2 | µs | stretch ≤ 5 | extracted | S1 |
+| Overshoot after pd release | peak above the settled V_REF | 0.0003 | 1.5 | 1.5 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot, 10 µs supply ramp | peak above the settled V_REF | 0.06 | 4.6 | 4.6 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot, 1 ms supply ramp | peak above the settled V_REF | 0.04 | 0.06 | 0.08 | mV | ≤ 25 (project row) | extracted | S1 |
+| pd rising threshold | pd where the power-down buffer switches | 0.92 | 1.09 | 1.20 | V | | extracted | D1 |
+| pd falling threshold | | 0.32 | 0.57 | 0.70 | V | | extracted | D1 |
+
+In power-down vg, x and Cc's far plate are tied to vdd and vref, na and the start-up nodes to vss,
+so every branch stops and Cc keeps most of its charge. On release the start-up pulls vg down until
+a quarter-unit copy of the core current lifts its sense node, and the loop settles from there. It
+may fire 1 to 4 times before it lets go for good, which shows as steps in the wake-up curve below,
+and the peak above the final value stays under 5 mV at every corner. The stretch goal of 5 µs is
+missed at slow (6.7 µs) and fast (5.9 µs), and after a supply ramp at slow (6.2 µs).
+
+The wake times come from the sign-off benches at ngspice's default tolerance. The model bench runs
+the same transient at a relative tolerance of 1e-5 and reads 4.52, 6.98 and 5.83 µs at tt, slow and fast, so these
+figures carry up to 6 % of solver error.
+
+## Stability
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin | Tian's method at the amplifier output, both feedback paths closed | 69.1 | 80.4 | 96.0 | ° | ≥ 55 | extracted | S1 |
+| Loop crossover | | 138 | 193 | 325 | kHz | | extracted | S1 |
+| Phase margin, amplifier alone drawn | as above, core as schematic | 69.9 | 81.8 | 99.8 | ° | ≥ 55 | extracted amplifier | S2 |
+
+## Mismatch
+
+σ(V_REF) is 6.70 mV over 300 mismatch samples at tt (run D2), against the specification's 8 mV,
+with a mean of 499.31 mV and a range of 477.69 to 515.95 mV. The 30 samples of the sign-off run give
+6.63 mV. Both runs are untrimmed, with the core and amplifier extracted.
+
+doc/mismatch.md splits σ² by matched group from linear sensitivities at tt. Each MOS threshold is
+moved through the kit's delvto and each resistor string through a 0 V source in a copy of the
+netlist, and each slope is multiplied by the device's σ from the kit's mismatch constants. The
+groups then sum to 6.56 mV, against 6.70 mV from the samples.
+
+| Group | σ of V_REF (mV) | Share of σ² |
+|---|---|---|
+| mirror load, amplifier (XMLA, XMLB) | 4.17 | 40.4 % |
+| PMOS mirror, core (MPA, MPB, MPO1 to MPO4) | 3.46 | 27.8 % |
+| M5 and M8, core | 2.69 | 16.7 % |
+| native input pair, amplifier | 2.49 | 14.4 % |
+| R1, R2 and R3, core | 0.52 | 0.6 % |
+| the rest | 0.01 | 0.0 % |
+
+The two PMOS mirrors give two thirds of the variance, so a larger amplifier mirror load is the first
+step toward more margin. It would add capacitance at the first stage's nodes, which the phase
+margin must absorb.
+
+## Layout
+
+| Cell | Size (µm) | Area (µm²) | Drawn by | Run |
+|---|---|---|---|---|
+| liaison_ref_core | 131.0 × 168.4 | 22,064 | layout/liaison_ref_core.py | S3 |
+| liaison_ref_amp | 158.9 × 89.8 | 14,262 | layout/liaison_ref_amp.py | S2 |
+| liaison_ref_startup, liaison_ref_pd | not drawn yet | | | |
+
+The areas are the bounding box of every layer, implants and markers included, as signoff measures
+them. Both cells pass DRC (KLayout and Magic), LVS and extraction in S2 and S3. Their ports are
+labelled on metal in the top cell.
+
+In the core, M5 and the four M8 units sit in one common-centroid row with dummies inside a p-tap
+ring, and the six mirror units, each drawn as two halves, form a second common-centroid group in
+an n-well. R1, R2 and R3 are 220 equal segments of 1.41 × 20 µm in one interdigitated array with a
+dummy at each row end, and CA sits beside the mirror.
+
+In the amplifier, the native input pair is split into w = 4 fingers crossed over two rows about
+one centroid, in its own hvi region 3 µm from the n-well. The mirror load is drawn in halves as
+ABBA, the six output units have a row of their own, and the sink and tail units alternate in one
+row with the keep-alive sink at its end. RZ is one array of 14 segments with a dummy at each end,
+and Cc (70 × 70 µm) sits on the right side of the cell.
+
+![Core layout](liaison_ref_core_layout.png) ![Amplifier layout](liaison_ref_amp_layout.png)
+
+## Curves
+
+![V_REF against temperature](vref_temperature.png)
+
+V_REF against temperature at 1.8 V, transistors (extracted, from the tc bench) and the model (from
+the model bench), at tt, slow and fast.
+
+![Supply rejection against frequency](psrr_frequency.png)
+
+Supply rejection from 1 Hz to 10 MHz, extracted, each corner at its own supply and temperature
+(psrr_curve bench).
+
+![Wake-up](wake.png)
+
+V_REF after pd release, extracted, each corner at its own supply and temperature (wake bench).
+
+The plots are made by `make plots` from `signoff sim` runs on commit 3dfbefc, and the layouts
+by `make layout-png`.
+
+## Verilog-A model
+
+model/liaison_ref.va is a continuous-time model for OpenVAF with the macro's ports (vdd, vss, pd,
+vref). It has no events, so it runs in any analysis and in long system transients:
+
+    V_REF = awake·((N·R3/R2)·(V_GS5(T) + (R2/R1)·ΔV_GS(T)) + k_dd·ripple)
+
+V_GS5(T) and ΔV_GS(T) are cubics in temperature fitted to the core's own nodes (nb, and nb less
+the node between R1 and the M8 units) in a temperature sweep of the transistors. N, R1, R2 and R3
+are the design's unit counts and are never fitted, so a slip in the netlist's counts shows as a
+model error. ripple is vdd − 1.8 V through a zero at the loop's pole and a pole at the supply
+gain's first peak, k_dd is the slope of V_REF against vdd at 1.8 V, and awake follows a smooth
+enable taken from pd with the time constant that matches the transistors' wake time.
+
+Compile it with `openvaf model/liaison_ref.va -o liaison_ref.osdi` (`make model` writes
+build/model/liaison_ref.osdi), load it with `pre_osdi` in `.control` or `osdi` in a `.spiceinit`,
+and take the card of the corner from model/:
+
+    .include model/liaison_ref_tt.spice
+    nref vdd 0 pd vref refmod
+
+The cards model/liaison_ref_tt.spice, _slow.spice and _fast.spice are generated by `make cards`,
+which runs the model bench at each corner.
+
+| Parameter | Conditions | tt | slow | fast | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Model against transistors | largest V_REF difference, −40 to 125 °C at 1.8 V | 0.445 | 0.476 | 0.460 | mV | ≤ 1 | model and extracted | S1 |
+| Line change, model less transistors | 1.4 to 1.98 V at the corner's temperature | 0.030 | 0.011 | 0.097 | mV | ≤ 0.5 (project row) | model and extracted | S1 |
+| Supply rejection at 10 kHz, model less transistors | 1.8 V | 0.052 | 0.029 | 0.031 | dB | ≤ 3 (project row) | model and extracted | S1 |
+| Wake time, model less transistors | share of the transistors' wake time | 0.003 | 0.006 | 0.011 | % | ≤ 20 (project row) | model and extracted | S1 |
+
+Most of the model error is the mirror ratio, which the model leaves out. In a probe of the
+schematic core at tt it falls from 4.0004 at −40 °C to 3.9973 at 125 °C, as vref and nb, the drains
+of the output units and of MPB, move apart with temperature. The model does not give noise, the
+supply path above the loop's crossover (the notch near 1.5 MHz), the start-up kicks, the overshoot
+or the hysteresis of pd. Its supply slope is taken at 1.8 V, so it is a tangent over the 1.4 to
+1.98 V range.
+
+## Known limits
+
+- The start-up and power-down cells are not drawn, so their wiring is estimated.
+- The stretch wake-up of 5 µs is missed at slow and fast, and after a supply ramp at slow.
+- Supply rejection drops to 23.7 dB near 1.6 MHz at slow.
+- Mismatch is untrimmed. The four-bit trim of the R1/R2 current ratio is later work.
