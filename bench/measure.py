@@ -36,6 +36,23 @@ class MeasureError(Exception):
 
 # Reading
 
+def read_rows(path, lines, width):
+    """Rows of width finite numbers from the lines below a wrdata header, numbered from line 2."""
+    rows = []
+    for number, line in enumerate(lines, 2):
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number row: {line.strip()!r}") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()!r}")
+        rows.append(row)
+    return rows
+
+
 def read_wave(path, max_step=MAX_STEP):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name, time first."""
     path = Path(path)
@@ -48,18 +65,7 @@ def read_wave(path, max_step=MAX_STEP):
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}:1: repeated column name")
 
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number row: {line.strip()!r}") from None
-        if not all(map(math.isfinite, row)):
-            raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()!r}")
-        rows.append(row)
+    rows = read_rows(path, lines[1:], len(names))
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
 

@@ -69,18 +69,10 @@ def read_table(path, names, least=2):
     lines = [line for line in path.read_text().split("\n") if line.strip()]
     if not lines or lines[0].split() != list(names):
         raise ModelError(f"{path}:1: expected the columns {' '.join(names)}, found {lines[0].strip() if lines else 'nothing'!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ModelError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number row: {line.strip()!r}") from None
-        if not all(map(math.isfinite, row)):
-            raise ModelError(f"{path}:{number}: not a finite number: {line.strip()!r}")
-        rows.append(row)
+    try:
+        rows = measure.read_rows(path, lines[1:], len(names))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
     if len(rows) < least:
         raise ModelError(f"{path}: {len(rows)} rows, expected at least {least}")
     data = np.array(rows)
