@@ -23,6 +23,7 @@ VREF = "v(vref)"
 SUPPLY = "i(vdd)"
 SUPPLY_VOLTAGE = "v(vdd)"
 BUFFERED_PD = "v(xref.xsplit.pdh)"
+UNDERVOLTAGE = "v(xref.xsplit.uv)"
 
 # core nodes: M5's gate and drain, R2's top, and R1's foot on the M8 units
 NODE_A = "v(xref.xsplit.na)"
@@ -217,6 +218,22 @@ def last_fall(time, value, level):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
+def crossing(time, value, level, start, rising):
+    """First time from start on at which value crosses level (a number or one value a sample) upward or downward."""
+    times, values = window(time, value - np.broadcast_to(level, value.shape), start, time[-1])
+    above = values > 0
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    if not len(edges):
+        raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through its threshold after {start:.6g} s")
+    index = int(edges[0])
+    share = values[index] / (values[index] - values[index + 1])
+    return float(times[index] + share * (times[index + 1] - times[index]))
+
+
+def at_time(time, value, moment):
+    return float(np.interp(moment, time, value))
+
+
 # Command line
 
 def _final(folder, args):
@@ -331,8 +348,45 @@ def _spread(folder, args):
     }
 
 
+def _uvlo(folder, args):
+    marks = read_marks(folder / "marks.txt", ["sweep_top", "fall_start", "step_fall", "step_rise"])
+    sweep = read_wave(folder / "sweep.txt", args.max_step)
+    time, supply = sweep["time"], column(sweep, SUPPLY_VOLTAGE, "sweep.txt")
+    flag = column(sweep, UNDERVOLTAGE, "sweep.txt")
+
+    # release on the way up: the last fall of uv through half the supply before the top of the sweep
+    rising = time <= marks["sweep_top"]
+    release = last_fall(time[rising], flag[rising], supply[rising] / 2)
+    release_v = at_time(time, supply, release)
+
+    # assert on the way down: the first rise of uv after the sweep turns
+    if at_time(time, flag, marks["fall_start"]) > at_time(time, supply, marks["fall_start"]) / 2:
+        raise MeasureError(f"uv is still high when the supply starts to fall at {marks['fall_start']:.6g} s")
+    assert_v = at_time(time, supply, crossing(time, flag, supply / 2, marks["fall_start"], rising=True))
+    if assert_v >= release_v:
+        raise MeasureError(f"uv asserts at {assert_v:.4g} V, not below its release at {release_v:.4g} V")
+
+    # steps: response from the supply falling through assert_v, hold from it rising through release_v
+    step = read_wave(folder / "step.txt", args.max_step)
+    time, supply = step["time"], column(step, SUPPLY_VOLTAGE, "step.txt")
+    flag, buffered = column(step, UNDERVOLTAGE, "step.txt"), column(step, BUFFERED_PD, "step.txt")
+    fall = crossing(time, supply, assert_v, marks["step_fall"], rising=False)
+    asserted = crossing(time, flag, supply / 2, marks["step_fall"], rising=True)
+    back = crossing(time, supply, release_v, marks["step_rise"], rising=True)
+    released = last_fall(time, buffered, supply / 2)
+    if released < back:
+        raise MeasureError(f"the buffered pd falls at {released:.6g} s, before the supply is back through release at {back:.6g} s")
+    return {
+        "release_v": release_v,
+        "assert_v": assert_v,
+        "hysteresis_mv": (release_v - assert_v) * 1e3,
+        "response_us": max(0.0, asserted - fall) * 1e6,
+        "hold_us": (released - back) * 1e6,
+    }
+
+
 COMMANDS = {"final": _final, "wake": _wake, "ramp": _ramp, "startup": _startup, "supply": _supply,
-            "pd_slow": _pd_slow, "pd_pulse": _pd_pulse, "spread": _spread}
+            "pd_slow": _pd_slow, "pd_pulse": _pd_pulse, "spread": _spread, "uvlo": _uvlo}
 
 
 def main(argv=None):

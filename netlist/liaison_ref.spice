@@ -1,15 +1,17 @@
-* liaison_ref: the four leaves wired, with estimated wire loads
+* liaison_ref: the five leaves wired, with estimated wire loads
 * liaison_ref_split breaks the gate line between the amplifier's output and the core for the loop bench.
 .include liaison_ref_core.spice
 .include liaison_ref_amp.spice
 .include liaison_ref_startup.spice
 .include liaison_ref_pd.spice
+.include liaison_ref_uvlo.spice
 
 .subckt liaison_ref_split vdd vss pd vref vg_amp vg_core
 Xcore vdd vss vg_core na nb vref liaison_ref_core
 Xamp vdd vss na nb vg_amp x k z liaison_ref_amp
 Xstartup vdd vss vg_core x s pdh k liaison_ref_startup
-Xpd vdd vss pd pdh vg_core x vref na s z liaison_ref_pd
+Xuvlo vdd vss pd uv liaison_ref_uvlo
+Xpd vdd vss pd uv pdh vg_core x vref na s z liaison_ref_pd
 
 * wire loads, about 0.1 fF/um of metal over the estimated run
 CWVG vg_core vss 20f
@@ -21,6 +23,7 @@ CWS s vss 5f
 CWK k vss 5f
 CWZ z vss 10f
 CWPDH pdh vss 20f
+CWUV uv vss 5f
 .ends liaison_ref_split
 
 .subckt liaison_ref vdd vss pd vref

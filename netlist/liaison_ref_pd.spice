@@ -1,15 +1,41 @@
-* liaison_ref_pd: one Schmitt buffer on pd, then every power-down switch
-.subckt liaison_ref_pd vdd vss pd pdh vg x vref na s z
+* liaison_ref_pd: pd and the supervisor joined, a 1 us hold, one Schmitt buffer, every power-down switch
+.subckt liaison_ref_pd vdd vss pd uv pdh vg x vref na s z
 
-* Schmitt inverter
-XMP1 q1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 pdl pd q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3 q1 pdl vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN1 q2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMN2 pdl pd q2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMN3 q2 pdl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* join, low while pd or uv is high
+XMJP1 j1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJP2 j uv j1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJN1 j pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMJN2 j uv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output inverter
+* Hold: t follows j down at once and back up through RT, so the buffer stays asserted at least
+* 1 us after pd and uv are both low. A pd runt of 10 ns empties CT, so every pulse becomes a
+* whole power-down cycle. 10 segments of 0.35/155 and 0.8 pF give about 1.4 us at tt.
+XMTP t pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTU t uv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRT1 j t1 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT3 t2 t3 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT4 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT5 t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT6 t5 t6 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT7 t6 t7 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT8 t7 t8 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT9 t8 t9 vss sky130_fd_pr__res_high_po w=0.35 l=155
+XRT10 t9 t vss sky130_fd_pr__res_high_po w=0.35 l=155
+XCT t vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Schmitt inverter on t, high while asserted
+XMP1 q1 t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 a t q1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 q1 a vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN1 q2 t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMN2 a t q2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMN3 q2 a vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Drivers, pdl low and pdh high while asserted. XMP5 is off through power-down, so it is
+* long to keep its leakage out of the power-down current.
+XMP5 pdl a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN5 pdl a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 pdh pdl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 pdh pdl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -23,5 +49,10 @@ XMPZ z pdl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XMNR vref pdh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNA na pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNS s pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Operating-point hint for the enabled state. From an all-zero guess, Newton, gmin and source
+* stepping all fail at ff, -40 C and 1.8 V, and the transient fallback follows the supply's
+* ramp from 0 V, so a DC sweep would start from a state with no supply.
+.nodeset v(pdl)=1.8 v(pdh)=0 v(t)=1.8 v(j)=1.8 v(a)=0
 
 .ends liaison_ref_pd
