@@ -53,6 +53,13 @@ crossings: netlist gds model
 spread: netlist gds model
 	$(PYTHON) bench/spread.py
 
+# supply dips and pd pulses into one section of doc/brownout.md, BROWNOUT_WORKERS signoff sim calls at a time (4)
+SECTION ?= before
+TITLE ?= Before the fix
+.PHONY: brownout
+brownout: netlist gds model
+	$(PYTHON) bench/brownout.py --section $(SECTION) "$(TITLE)"
+
 # 300 mismatch samples of the op bench and their split by group, two cores
 .PHONY: mismatch plots
 mismatch: netlist gds model

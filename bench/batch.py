@@ -1,6 +1,7 @@
 """Bench runs through signoff sim, a few at a time, each in a run folder of its own."""
 
 import dataclasses
+import itertools
 import math
 import os
 import re
@@ -22,7 +23,7 @@ class Run:
     figures: dict = dataclasses.field(default_factory=dict)  # name: value, or None where signoff saw no number
     fault: str = ""  # why the run gave no figures, or ""
     netlists: str = ""  # what signoff sim says it simulated, such as "Schematic of liaison_ref_amp"
-    at: str = ""  # a deck parameter set with --at, such as "t_width=5e-8", or ""
+    at: str = ""  # deck parameters set with --at, such as "t_width=5e-8" or "dip=0.6 dip_hold=2e-05", or ""
 
 
 def corners(config):
@@ -34,23 +35,58 @@ def corners(config):
     return {entry["name"]: (entry["process"], entry.get("res", "nominal"), entry["vdd"], entry["temp"]) for entry in entries}
 
 
+def settings(at):
+    """[(name, [value, ...])] of a case's settings: words NAME=VALUE, or NAME=V1,V2,... to sweep, one word a name."""
+    found = []
+    for word in at.split():
+        name, equals, values = word.partition("=")
+        if not (name and equals and all(values.split(","))):
+            raise ValueError(f"a setting reads NAME=VALUE or NAME=V1,V2,..., not {word!r}")
+        found.append((name, values.split(",")))
+    if len({name for name, _ in found}) != len(found):
+        raise ValueError(f"a name is set twice in {at!r}")
+    return found
+
+
+def points(at):
+    """The setting of every run that a case makes: each combination of its values, as 'NAME=VALUE ...'."""
+    found = settings(at)
+    combinations = itertools.product(*(values for _, values in found))
+    return [" ".join(f"{name}={value}" for (name, _), value in zip(found, values)) for values in combinations]
+
+
 def command(config, bench, corner, folder, at=""):
-    # signoff sim empties and locks its --out folder, so every run gets a folder of its own
+    # signoff sim empties and locks its --out folder, so every case gets a folder of its own
     arguments = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", folder]
-    return arguments + (["--at", at] if at else [])
+    return arguments + [part for word in at.split() for part in ("--at", word)]
+
+
+def same_setting(printed, at):
+    """Whether signoff's printed ' name=value' words name exactly the point at, numbers compared as numbers."""
+    wanted = {name.lower(): value for name, (value,) in settings(at)}
+    found = dict(word.split("=", 1) for word in printed.split())
+    if found.keys() != wanted.keys():
+        return False
+    for name, value in wanted.items():
+        try:
+            if not math.isclose(float(found[name]), float(value), rel_tol=1e-9, abs_tol=1e-30):
+                return False
+        except ValueError:
+            if found[name] != value:
+                return False
+    return True
 
 
 def parse(bench, corner, folder, output, at=""):
-    """The run's figures from signoff sim's line 'BENCH CORNER[ NAME=VALUE]: name=value, ...', or its fault."""
+    """The run's figures from signoff sim's line 'BENCH CORNER[ NAME=VALUE ...]: name=value, ...', or its fault."""
     run = Run(bench, corner, folder, at=at)
     for line in output.splitlines():
         if line.startswith("Not a sign-off. "):
             run.netlists = line.removeprefix("Not a sign-off. ").split("; runs in")[0].strip()
 
-    # signoff prints the --at value in its own number format (5e-08 for 5e-8), so only its name is matched
-    setting = rf" {re.escape(at.split('=')[0])}=[^:\s]+" if at else ""
-    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}{setting}: (.*)")
-    lines = [match[1].strip() for match in map(pattern.fullmatch, output.splitlines()) if match]
+    # signoff prints the settings sorted by name, in its own number format (5e-08 for 5e-8, 0.0 for 0)
+    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}((?: [\w.+-]+=[^:\s]+)*): (.*)")
+    lines = [match[2].strip() for match in map(pattern.fullmatch, output.splitlines()) if match and same_setting(match[1], at)]
     if len(lines) != 1:
         tail = " | ".join(line.strip() for line in output.strip().splitlines()[-3:]) or "no output"
         run.fault = f"signoff sim printed {len(lines)} result lines for {bench} at {corner} ({tail})"
@@ -77,29 +113,41 @@ def parse(bench, corner, folder, output, at=""):
 
 
 def simulate(config, bench, corner, folder, at=""):
+    """The runs of one signoff sim call, one for each point of its settings, each run on one core."""
     arguments = command(config, bench, corner, folder, at)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    wanted = points(at)
+    timeout = TIMEOUT * len(wanted)
     try:
-        result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, env=environment)
+        result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
-        return Run(bench, corner, folder, fault=f"signoff sim ran over {TIMEOUT} s", at=at)
-    return parse(bench, corner, folder, result.stdout + result.stderr, at)
+        return [Run(bench, corner, folder, fault=f"signoff sim ran over {timeout} s", at=point) for point in wanted]
+    return [parse(bench, corner, folder, result.stdout + result.stderr, point) for point in wanted]
 
 
-def run_all(config, cases, base):
-    """Run each (bench, corner) or (bench, corner, at) of cases under base/BENCH.CORNER[.AT], WORKERS at a time, in order."""
+def case_folder(base, bench, corner, at):
+    """base/BENCH.CORNER, then .NAME_VALUE for each setting, or .NAME for one that sweeps."""
+    return f"{base}/{bench}.{corner}" + "".join(f".{name}" if len(values) > 1 else f".{name}_{values[0]}" for name, values in settings(at))
+
+
+def run_all(config, cases, base, workers=WORKERS):
+    """Run each (bench, corner) or (bench, corner, at) of cases in a folder of its own under base, workers calls at a time.
+
+    The runs come back in the order of the cases, and a case whose settings sweep gives one run for each point.
+    """
     cases = [(case[0], case[1], case[2] if len(case) > 2 else "") for case in cases]
-    folders = [f"{base}/{bench}.{corner}" + (f".{at.replace('=', '_')}" if at else "") for bench, corner, at in cases]
+    folders = [case_folder(base, *case) for case in cases]
     if len(set(folders)) != len(folders):
         raise ValueError("two cases share a run folder")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, config, bench, corner, folder, *([at] if at else []))
                    for (bench, corner, at), folder in zip(cases, folders)]
         runs = []
         for future in futures:
-            run = future.result()
-            runs.append(run)
-            print(f"{run.bench} {run.corner}{' ' + run.at if run.at else ''}: " + (f"FAILED {run.fault}" if run.fault else shown(run.figures)), flush=True)
+            found = future.result()
+            for run in [found] if isinstance(found, Run) else found:
+                runs.append(run)
+                print(f"{run.bench} {run.corner}{' ' + run.at if run.at else ''}: " + (f"FAILED {run.fault}" if run.fault else shown(run.figures)), flush=True)
     return runs
 
 

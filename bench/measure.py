@@ -14,6 +14,7 @@ FLAT_TOLERANCE = 0.2e-3
 BAND = 2e-3
 MAX_STEP = 50e-9
 LIMIT = 20e-6
+SWITCH_TIME = 2e-6
 
 # Halves of a current window must agree within max(share * mean, floor)
 ENABLED_SHARE, ENABLED_FLOOR = 0.01, 10e-9
@@ -203,6 +204,13 @@ def overshoot(time, value, settled, event, limit=LIMIT):
     return max(0.0, float(values.max()) - settled)
 
 
+def inside_band(time, value, settled, moment, mark):
+    """Check that the value is within the band of settled at the mark's moment, before an event disturbs it."""
+    distance = abs(float(np.interp(moment, time, value)) - settled)
+    if distance > BAND:
+        raise MeasureError(f"the value is {distance * 1e3:.4g} mV from the settled {settled:.6g} V at {mark} ({moment:.6g} s), more than {BAND * 1e3:.4g} mV")
+
+
 def last_fall(time, value, level):
     """Time at which value last falls through level, a number or one value a sample."""
     above = value - level > 0
@@ -318,6 +326,40 @@ def _pd_pulse(folder, args):
     }
 
 
+def _undisturbed(folder, args, name, marks, before):
+    """Settled value, marks, time and V_REF of a run whose V_REF must still sit in the band at the mark named before."""
+    settled = _settled(folder, args)
+    found = read_marks(folder / "marks.txt", marks)
+    wave = read_wave(folder / f"{name}.txt", args.max_step)
+    time, vref = wave["time"], column(wave, VREF, f"{name}.txt")
+    inside_band(time, vref, settled, found[before], before)
+    return settled, found, time, vref
+
+
+def _brownout(folder, args):
+    settled, marks, time, vref = _undisturbed(folder, args, "brownout", ["dip_start", "supply_back"], "dip_start")
+    limit = args.limit_us * 1e-6
+
+    # The band is watched from the dip's start, so a V_REF that never leaves it recovers in no time
+    return {
+        "recovery_us": settling_time(time, vref, settled, marks["supply_back"], limit, start=marks["dip_start"], may_hold=True) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, marks["dip_start"], limit) * 1e3,
+    }
+
+
+def _brownout_pd(folder, args):
+    settled, marks, time, vref = _undisturbed(folder, args, "brownout_pd", ["pd_assert", "release"], "pd_assert")
+    limit = args.limit_us * 1e-6
+
+    # The switches have cleared vref 2 us after pd rises. A V_REF a few uV below vss reads as 0, like an overshoot.
+    held = window(time, vref, marks["pd_assert"] + SWITCH_TIME, marks["release"])[1]
+    return {
+        "pd_vref_mv": max(0.0, float(held.max())) * 1e3,
+        "wake_us": settling_time(time, vref, settled, marks["release"], limit) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, marks["release"], limit) * 1e3,
+    }
+
+
 def _spread(folder, args):
     wave = read_wave(folder / "spread.txt", args.max_step)
     time = wave["time"]
@@ -332,7 +374,8 @@ def _spread(folder, args):
 
 
 COMMANDS = {"final": _final, "wake": _wake, "ramp": _ramp, "startup": _startup, "supply": _supply,
-            "pd_slow": _pd_slow, "pd_pulse": _pd_pulse, "spread": _spread}
+            "pd_slow": _pd_slow, "pd_pulse": _pd_pulse, "brownout": _brownout, "brownout_pd": _brownout_pd,
+            "spread": _spread}
 
 
 def main(argv=None):

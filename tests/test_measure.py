@@ -482,3 +482,83 @@ def test_cli_without_a_folder_fails():
     result = subprocess.run([sys.executable, str(SCRIPT), "final"], capture_output=True, text=True, cwd=ROOT,
                             env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0 and result.stdout == ""
+
+
+# Supply dips
+
+DIP_MARKS = "dip_start 2e-05\nsupply_back 4.2e-05\n"
+PD_MARKS = "pd_assert 1.5e-05\ndip_start 2e-05\nsupply_back 4.2e-05\nrelease 5.2e-05\n"
+
+
+def dip_cli(folder, command, wave, marks):
+    lay_out(folder, settled="wave_settled.txt", **{command: wave})
+    (folder / "marks.txt").write_text(marks)
+    return run_cli(folder, command)
+
+
+def test_cli_brownout(tmp_path):
+    code, out, _ = dip_cli(tmp_path, "brownout", "wave_brownout.txt", DIP_MARKS)
+    assert code == 0
+    assert figures(out) == {"recovery_us": pytest.approx(1 + 2 * math.log(150), rel=0.01),
+                            "overshoot_mv": pytest.approx(300, abs=0.01)}
+
+
+@pytest.mark.parametrize("case, recovery", [
+    ("wave_brownout_held.txt", 0),
+    ("wave_brownout_early.txt", 0),
+    ("wave_brownout_low.txt", math.log(25)),
+])
+def test_cli_brownout_without_overshoot(tmp_path, case, recovery):
+    code, out, _ = dip_cli(tmp_path, "brownout", case, DIP_MARKS)
+    assert code == 0
+    found = figures(out)
+    assert found["recovery_us"] == pytest.approx(recovery, rel=0.01, abs=1e-9)
+    assert found["overshoot_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, recovery", [
+    ("wave_brownout_peaks.txt", 4 + math.sqrt(math.log(5))),
+    ("wave_brownout_peaks_mirrored.txt", 4 + math.sqrt(math.log(15))),
+])
+def test_cli_brownout_counts_a_peak_in_the_hold(tmp_path, case, recovery):
+    code, out, _ = dip_cli(tmp_path, "brownout", case, DIP_MARKS)
+    assert code == 0
+    assert figures(out) == {"recovery_us": pytest.approx(recovery, rel=0.01), "overshoot_mv": pytest.approx(30, abs=0.01)}
+
+
+@pytest.mark.parametrize("case, marks, message", [
+    ("wave_brownout_stuck.txt", DIP_MARKS, "from the settled"),
+    ("wave_brownout_gap.txt", DIP_MARKS, "missing sample"),
+    ("wave_brownout.txt", "dip_start 2e-05\n", "no mark supply_back"),
+    ("wave_brownout.txt", "dip_start 2.1e-05\nsupply_back 4.2e-05\n", "at dip_start"),
+    ("wave_brownout.txt", "dip_start 2e-05\nsupply_back 7e-05\n", "twice"),
+])
+def test_cli_brownout_failures(tmp_path, case, marks, message):
+    code, out, err = dip_cli(tmp_path, "brownout", case, marks)
+    assert code != 0 and out == "" and message in err
+
+
+def test_cli_brownout_pd(tmp_path):
+    code, out, _ = dip_cli(tmp_path, "brownout_pd", "wave_brownout_pd.txt", PD_MARKS)
+    assert code == 0
+    assert figures(out) == {"pd_vref_mv": pytest.approx(4, abs=0.01),
+                            "wake_us": pytest.approx(12 + math.sqrt(math.log(7.5)), rel=0.01),
+                            "overshoot_mv": pytest.approx(15, abs=0.01)}
+
+
+@pytest.mark.parametrize("case, held", [("wave_brownout_pd_leak.txt", 25), ("wave_brownout_pd_below.txt", 0)])
+def test_cli_brownout_pd_level_in_power_down(tmp_path, case, held):
+    code, out, _ = dip_cli(tmp_path, "brownout_pd", case, PD_MARKS)
+    assert code == 0
+    assert figures(out)["pd_vref_mv"] == pytest.approx(held, abs=0.01)
+
+
+@pytest.mark.parametrize("case, marks, message", [
+    ("wave_brownout_pd_asleep.txt", PD_MARKS, "from the settled"),
+    ("wave_brownout_pd_gap.txt", PD_MARKS, "missing sample"),
+    ("wave_brownout_pd.txt", "pd_assert 1.5e-05\n", "no mark release"),
+    ("wave_brownout_pd.txt", "pd_assert 1.6e-05\nrelease 5.2e-05\n", "at pd_assert"),
+])
+def test_cli_brownout_pd_failures(tmp_path, case, marks, message):
+    code, out, err = dip_cli(tmp_path, "brownout_pd", case, marks)
+    assert code != 0 and out == "" and message in err

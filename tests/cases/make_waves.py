@@ -25,6 +25,14 @@ def exponential(t, start, tau, low=0.0, high=0.5):
     return np.where(t < start, low, high + (low - high) * np.exp(-(t - start) / tau))
 
 
+def bump(t, centre, width, height):
+    return height * np.exp(-((t - centre) / width) ** 2)
+
+
+def write_dip(name, t, vref):
+    """A brownout run: vdd falls from 1.8 to 0.6 V at 20 us and is back at 42 us, 1 us edges; 8 uA drawn."""
+    vdd = np.interp(t, [0, 20e-6, 21e-6, 41e-6, 42e-6], [1.8, 1.8, 0.6, 0.6, 1.8])
+    write(name, [t, vref, np.full_like(t, -8e-6), vdd], header=("time", "v(vref)", "i(vdd)", "v(vdd)"))
 
 
 def write_all(folder):
@@ -114,6 +122,44 @@ def write_all(folder):
     vref = np.where(t < 200e-6, 0.5, exponential(t, 200.2e-6, 1e-6)) + 0.015 * np.exp(-((t - 210e-6) / 1e-6) ** 2)
     write("wave_pd_pulse.txt", [t, vref])
     write("wave_pd_pulse_held.txt", [t, np.full_like(t, 0.5)])
+
+    # Supply dip from 20 us, supply back at 42 us, run to 102 us. V_REF falls to 0.1 V in the dip, climbs
+    # to 0.8 V on the rising edge and decays with tau 2 us: 300 mV over, within 2 mV 1 + 2 ln 150 us after the return.
+    t = grid(102e-6)
+    falling = 0.1 + 0.4 * np.exp(-np.maximum(t - 20e-6, 0) / 1e-6)
+    low = falling[t <= 42e-6][-1]
+    vref = np.where(t < 20e-6, 0.5, falling)
+    vref = np.where(t >= 42e-6, np.interp(t, [42e-6, 43e-6], [low, 0.8]), vref)
+    vref = np.where(t >= 43e-6, 0.5 + 0.3 * np.exp(-(t - 43e-6) / 2e-6), vref)
+    write_dip("wave_brownout.txt", t, vref)
+    keep = np.abs(t - 43e-6) > step / 2
+    write("wave_brownout_gap.txt", [t[keep], vref[keep]])
+
+    # dips that leave V_REF alone, that pull it 50 mV down until tau 1 us after the return, that let it back
+    # in during the hold, and that leave it 20 mV down for good
+    write_dip("wave_brownout_held.txt", t, np.full_like(t, 0.5))
+    sag = np.where(t < 20e-6, 0.5, 0.45 + 0.05 * np.exp(-np.maximum(t - 20e-6, 0) / 1e-6))
+    write_dip("wave_brownout_low.txt", t, np.where(t < 42e-6, sag, exponential(t, 42e-6, 1e-6, low=sag[t <= 42e-6][-1])))
+    write_dip("wave_brownout_early.txt", t, np.where(t < 25e-6, sag, exponential(t, 25e-6, 1e-6, low=sag[t <= 25e-6][-1])))
+    write_dip("wave_brownout_stuck.txt", t, np.where(t < 42e-6, sag, 0.48))
+
+    # a 30 mV peak in the hold and a 10 mV one after the return, and the other way round
+    write_dip("wave_brownout_peaks.txt", t, 0.5 + bump(t, 30e-6, 1e-6, 0.03) + bump(t, 46e-6, 1e-6, 0.01))
+    write_dip("wave_brownout_peaks_mirrored.txt", t, 0.5 + bump(t, 30e-6, 1e-6, 0.01) + bump(t, 46e-6, 1e-6, 0.03))
+
+    # pd high at 15 us through the same dip, released at 52 us. The switches clear V_REF with tau 0.2 us, it
+    # creeps up 4 mV in the dip, then wakes with tau 1 us and a 15 mV peak at 64 us. Variants creep up 25 mV,
+    # sit 0.05 mV below vss, and never wake.
+    t = grid(112e-6)
+    cleared = np.where(t < 15e-6, 0.5, 0.5 * np.exp(-np.maximum(t - 15e-6, 0) / 0.2e-6))
+    woken = exponential(t, 52e-6, 1e-6) + bump(t, 64e-6, 1e-6, 0.015)
+    write_dip("wave_brownout_pd.txt", t, np.where(t < 52e-6, cleared + bump(t, 30e-6, 2e-6, 0.004), woken))
+    write_dip("wave_brownout_pd_leak.txt", t, np.where(t < 52e-6, cleared + bump(t, 30e-6, 2e-6, 0.025), woken))
+    below = np.where(t < 16e-6, cleared, -0.05e-3)
+    write_dip("wave_brownout_pd_below.txt", t, np.where(t < 52e-6, below, exponential(t, 52e-6, 1e-6, low=-0.05e-3)))
+    write_dip("wave_brownout_pd_asleep.txt", t, np.where(t < 52e-6, cleared, 0.0))
+    keep = np.abs(t - 30e-6) > step / 2
+    write("wave_brownout_pd_gap.txt", [t[keep], np.where(t < 52e-6, cleared + bump(t, 30e-6, 2e-6, 0.004), woken)[keep]])
 
     # core nodes settling to the first circuit's tt decomposition
     t = grid(40e-6)
