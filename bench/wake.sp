@@ -9,9 +9,10 @@ xref vdd 0 pd vref liaison_ref
 .csparam t_release={t_release}
 
 * pd before the release, low in the settled run and high in the wake run
-* It rises with the supply and is released with a 1 ns edge.
+* It rises with the supply and is released with a 1 ns edge. Its rise starts at 1 ns,
+* not 0, because a second PWL point at time 0 draws an ngspice warning.
 .param pd_on=0
-.param pd_high={pd_on*vdd} pd_assert=0 pd_assert_edge={t_rise} pd_release={t_release} pd_release_edge=1n
+.param pd_high={pd_on*vdd} pd_assert=1n pd_assert_edge={t_rise-1n} pd_release={t_release} pd_release_edge=1n
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""First-cut R1, R2, R3 of the liaison-ref core as counts of one res_high_po segment."""
+"""R1, R2, R3 of the liaison-ref core as counts of one res_high_po segment, solved from the device tables."""
 
 import argparse
 import math
@@ -13,8 +13,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from char import extract  # noqa: E402
+from char.units import UNITS  # noqa: E402
 
-TABLES = ROOT / "char" / "tables"
 COMMAND = "python3 char/solve.py"
 CORNERS = ("tt", "ss", "ff")
 
@@ -188,14 +188,14 @@ def choose_counts(curve, target, args):
 
 
 def check_segment(args):
-    """Hold the segment formula against the simulated segment when characterise ran the same one."""
+    """Hold the segment formula against the segment that characterise simulated."""
     path = args.tables / "res_unit.csv"
     if not path.is_file():
-        return
+        raise extract.TableError(f"no table at {path}; run python3 char/characterise.py first")
     line = next((text for text in path.read_text().splitlines() if "res_high_po w = " in text), "")
     drawn = f"w = {args.segment_width:g} um, l = {args.segment_length:g} um"
     if drawn not in line:
-        return
+        raise extract.TableError(f"{path} does not hold the {drawn} segment")
     for row in extract.read_table(path, numeric=("temp_c", "r_ohm")):
         formula = segment_resistance(args.segment_length, args.segment_width, row["corner"], row["temp_c"])
         if abs(formula / row["r_ohm"] - 1) > 1e-3:
@@ -220,16 +220,20 @@ def main(argv=None):
     parser.add_argument("--current", type=float, default=1e-6, help="branch A current in A (default 1e-6)")
     parser.add_argument("--mirror", type=int, default=4, help="output mirror units N (default 4)")
     parser.add_argument("--units", type=int, default=4, help="M8 units K (default 4)")
-    # A 50 um segment (5.84 kohm at tt) leaves R3, the shortest resistor, about 22 segments and
-    # moves M by under 2 % a segment of R1. The total area follows from the total resistance alone.
-    parser.add_argument("--segment-length", type=float, default=50.0, help="res_high_po segment l in um (default 50)")
-    parser.add_argument("--segment-width", type=float, default=2.85, help="res_high_po segment w in um (default 2.85)")
-    parser.add_argument("--tables", type=Path, default=TABLES)
+    parser.add_argument("--unit", choices=list(UNITS), default="built",
+                        help="M5/M8 unit and resistor segment: the drawn core's (built, default) or the first cut's")
+    parser.add_argument("--tables", type=Path, help="table folder (default char/tables/ and the unit's name)")
     args = parser.parse_args(argv)
 
+    chosen = UNITS[args.unit]
+    args.segment_width, args.segment_length = chosen.segment_width, chosen.segment_length
+    args.tables = args.tables or chosen.tables
     grid = extract.read_table(args.tables / "nfet_lvt_unit_grid.csv", numeric=("temp_c", "i_ua", "vgs_v"))
     diode = extract.read_table(args.tables / "nfet_lvt_diode.csv", numeric=("w_um", "l_um", "units", "n"))
     width, length = grid_unit(args.tables / "nfet_lvt_unit_grid.csv")
+    if (width, length) != (chosen.width, chosen.length):
+        raise extract.TableError(f"{args.tables}/nfet_lvt_unit_grid.csv holds a {width:g}/{length:g} unit,"
+                                 f" not the {args.unit} unit's {chosen.width:g}/{chosen.length:g}")
     curves = {corner: UnitCurve([row for row in grid if row["corner"] == corner]) for corner in CORNERS}
     slope_rows = [row for row in diode if row["corner"] == "tt" and row["w_um"] == width
                   and row["l_um"] == length and row["units"] == 1]
@@ -253,44 +257,50 @@ def main(argv=None):
           f" {target['delta_slope'] * 1e3:.4f} mV/K, which alone would ask for R2/R1 {naive:.3f}")
     print(f"segment w {args.segment_width:g} um, l {args.segment_length:g} um: {unit:.1f} ohm at tt, 27 C")
 
-    # whole segments
-    counts = choose_counts(curves["tt"], target, args)
-    ratio = counts[1] / counts[0]
-    m_value = ratio * n_factor * math.log(args.units)
+    # whole segments, beside the centred ones
+    counts = {"solve": choose_counts(curves["tt"], target, args), "centred": chosen.centred}
     m_needed = abs(target["slope5"]) / kq
-    results = {}
-    for corner in CORNERS:
-        segment = segment_resistance(args.segment_length, args.segment_width, corner, 27.0)
-        results[corner] = sweep(curves[corner], [count * segment for count in counts], corner, args)
-
     rows = []
-    for corner in CORNERS:
-        result = results[corner]
-        segment = segment_resistance(args.segment_length, args.segment_width, corner, 27.0)
-        rows.append([corner, *counts, *(f"{count * segment / 1e3:.2f}" for count in counts),
-                     f"{m_value:.3f}", f"{m_needed:.3f}",
-                     f"{result['i_a'] * 1e6:.4f}", f"{result['i8'] * 1e6:.4f}", f"{result['node']:.4f}",
-                     f"{result['vref_27'] * 1e3:.2f}", f"{result['tc_ppm']:.1f}"])
+    for kind, count in counts.items():
+        for corner in CORNERS:
+            segment = segment_resistance(args.segment_length, args.segment_width, corner, 27.0)
+            result = sweep(curves[corner], [units * segment for units in count], corner, args)
+            ratio = count[1] / count[0]
+            rows.append([corner, kind, *count, f"{ratio:.3f}", *(f"{units * segment / 1e3:.2f}" for units in count),
+                         f"{ratio * n_factor * math.log(args.units):.3f}", f"{m_needed:.3f}",
+                         f"{result['i_a'] * 1e6:.4f}", f"{result['i8'] * 1e6:.4f}", f"{result['node']:.4f}",
+                         f"{result['vref_27'] * 1e3:.2f}", f"{result['tc_ppm']:.1f}"])
+    centred_current = float(next(row[11] for row in rows if row[:2] == ["tt", "centred"])) * 1e-6
     extract.write_table(args.tables / "solve.csv", [
-        f"Generated by {COMMAND} from nfet_lvt_unit_grid.csv and nfet_lvt_diode.csv; do not edit.",
+        f"Generated by {COMMAND} --unit {args.unit} from nfet_lvt_unit_grid.csv, nfet_lvt_diode.csv and"
+        " res_unit.csv; do not edit.",
         f"M5 one unit and M8 {args.units} units of sky130_fd_pr__nfet_01v8_lvt W = {width:g} um, L = {length:g} um;"
         f" output mirror N = {args.mirror}; target V_REF {args.vref:g} V at tt, 27 C, I_A {args.current * 1e6:g} uA.",
         f"Resistors are whole sky130_fd_pr__res_high_po segments w = {args.segment_width:g} um,"
         f" l = {args.segment_length:g} um (head included), kohm at 27 C of the corner.",
+        f"counts solve: the whole counts this solve finds. counts centred: the counts set by {chosen.centring}.",
+        f"The centred counts come from {chosen.centring}, the solve from single-device tables with an ideal"
+        f" amplifier and mirror and I_A held at {args.current * 1e6:g} uA, where the ideal model runs the centred"
+        f" counts at {centred_current * 1e6:.2f} uA.",
         f"m = (R2/R1) n ln K with the weak-inversion n of the unit at tt ({n_factor:.4f});"
         " m_needed = |dV_GS5/dT| / (k/q) at tt.",
         "i_a, i_8, v_na, vref_mv at 27 C and tc_ppm (box, -40 to 125 C) come from the ideal-amplifier"
-        " operating point at each grid temperature of the corner.",
-    ], ["corner", "r1_units", "r2_units", "r3_units", "r1_kohm", "r2_kohm", "r3_kohm", "m", "m_needed",
-        "i_a_ua", "i_8_ua", "v_na_v", "vref_mv", "tc_ppm"], rows)
+        " operating point at each grid temperature of the corner, for either set of counts.",
+    ], ["corner", "counts", "r1_units", "r2_units", "r3_units", "r2_r1", "r1_kohm", "r2_kohm", "r3_kohm", "m",
+        "m_needed", "i_a_ua", "i_8_ua", "v_na_v", "vref_mv", "tc_ppm"], rows)
 
-    print(f"segments R1 {counts[0]}, R2 {counts[1]}, R3 {counts[2]} segments;"
-          f" R2/R1 {ratio:.3f}, M = (R2/R1) n ln K = {m_value:.3f} (n {n_factor:.4f}), |dV_GS5/dT|/(k/q) = {m_needed:.3f}")
-    print(f"{'corner':6} {'R1 k':>8} {'R2 k':>8} {'R3 k':>8} {'I_A uA':>8} {'I_8 uA':>8} {'V_REF mV':>9} {'TC ppm/K':>9}")
+    for kind, count in counts.items():
+        print(f"{kind:8} R1 {count[0]}, R2 {count[1]}, R3 {count[2]} segments, R2/R1 {count[1] / count[0]:.3f},"
+              f" M = (R2/R1) n ln K = {count[1] / count[0] * n_factor * math.log(args.units):.3f}")
+    print(f"n {n_factor:.4f}, |dV_GS5/dT|/(k/q) = {m_needed:.3f}; centred by {chosen.centring}")
+    print(f"{'counts':8} {'corner':6} {'R1 k':>8} {'R2 k':>8} {'R3 k':>8} {'I_A uA':>8} {'I_8 uA':>8}"
+          f" {'V_REF mV':>9} {'TC ppm/K':>9}")
     for row in rows:
-        print(f"{row[0]:6} {row[4]:>8} {row[5]:>8} {row[6]:>8} {row[9]:>8} {row[10]:>8} {row[12]:>9} {row[13]:>9}")
-    worst = extract.worst([{"corner": c, "tc": results[c]["tc_ppm"]} for c in CORNERS], "tc")
-    print(f"worst TC {worst['tc']:.1f} ppm/K at {worst['corner']}")
+        print(f"{row[1]:8} {row[0]:6} {row[6]:>8} {row[7]:>8} {row[8]:>8} {row[11]:>8} {row[12]:>8}"
+              f" {row[14]:>9} {row[15]:>9}")
+    solved = [{"corner": row[0], "tc": float(row[15])} for row in rows if row[1] == "solve"]
+    worst = extract.worst(solved, "tc")
+    print(f"worst TC of the solve {worst['tc']:.1f} ppm/K at {worst['corner']}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Device characterisation and first-cut solve."""
+"""Device characterisation and the resistor solve."""
 
 import argparse
 import math
@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from char import characterise, extract, solve
+from char.units import UNITS
 from sim.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -273,6 +274,70 @@ def test_table_missing_column():
         extract.read_table(CASES / "char_table_good.csv", numeric=("vgs_v",))
 
 
+# solve from the committed tables
+
+SOLVE_INPUTS = ("nfet_lvt_unit_grid.csv", "nfet_lvt_diode.csv", "res_unit.csv")
+
+
+def copied_tables(tmp_path, unit="built"):
+    for name in SOLVE_INPUTS:
+        shutil.copy(UNITS[unit].tables / name, tmp_path / name)
+    return tmp_path
+
+
+@pytest.mark.parametrize("unit", ["built", "first-cut"])
+def test_solve_reproduces_its_table(tmp_path, unit):
+    tables = copied_tables(tmp_path, unit)
+    assert solve.main(["--unit", unit, "--tables", str(tables)]) == 0
+    assert (tables / "solve.csv").read_text() == (UNITS[unit].tables / "solve.csv").read_text()
+
+
+def test_built_solve_lies_near_the_centred_ratio(tmp_path):
+    # the solve's R2/R1 for the 10/5 unit within 10 % of the centred 166/32, at every corner
+    tables = copied_tables(tmp_path)
+    solve.main(["--tables", str(tables)])
+    rows = extract.read_table(tables / "solve.csv", numeric=("r1_units", "r2_units", "r3_units", "r2_r1"))
+    solved = [row for row in rows if row["counts"] == "solve"]
+    centred = [row for row in rows if row["counts"] == "centred"]
+    assert sorted(row["corner"] for row in solved) == ["ff", "ss", "tt"]
+    assert all((row["r1_units"], row["r2_units"], row["r3_units"]) == (32, 166, 22) for row in centred)
+    for row in solved:
+        assert row["r2_r1"] == pytest.approx(row["r2_units"] / row["r1_units"], abs=1e-3)
+        assert abs(row["r2_r1"] / (166 / 32) - 1) < 0.10
+        assert 18 <= row["r3_units"] <= 27
+
+
+@pytest.mark.parametrize("case", ["char_grid_garbled.csv", "char_grid_one_corner.csv", None])
+def test_solve_fails_on_a_bad_grid(tmp_path, case):
+    tables = copied_tables(tmp_path)
+    grid = tables / "nfet_lvt_unit_grid.csv"
+    if case:
+        shutil.copy(CASES / case, grid)
+    else:
+        grid.unlink()
+    with pytest.raises(extract.TableError):
+        solve.main(["--tables", str(tables)])
+    assert not (tables / "solve.csv").exists()
+
+
+def test_solve_fails_on_another_unit(tmp_path):
+    tables = copied_tables(tmp_path)
+    shutil.copy(UNITS["first-cut"].tables / "nfet_lvt_unit_grid.csv", tables / "nfet_lvt_unit_grid.csv")
+    with pytest.raises(extract.TableError):
+        solve.main(["--tables", str(tables)])
+
+
+@pytest.mark.parametrize("unit", ["first-cut", None])
+def test_solve_fails_without_its_segment(tmp_path, unit):
+    tables = copied_tables(tmp_path)
+    if unit:
+        shutil.copy(UNITS[unit].tables / "res_unit.csv", tables / "res_unit.csv")
+    else:
+        (tables / "res_unit.csv").unlink()
+    with pytest.raises(extract.TableError):
+        solve.main(["--tables", str(tables)])
+
+
 # one real run
 
 @pytest.mark.ngspice
@@ -282,7 +347,9 @@ def test_ngspice_tt(tmp_path):
     unit = characterise.Device("unit", characterise.CORE_MODEL, 1, 5.0, 10.0)
     candidates = [characterise.Device("p1", "sky130_fd_pr__pfet_01v8_lvt", -1, 1.0, 2.0)]
     natives = [characterise.Device("nat", characterise.NATIVE_MODEL, 1, 5.0, 4.0)]
-    data = characterise.simulate("tt", core, unit, candidates, natives, 1e-6, folder=tmp_path)
+    built = UNITS["built"]
+    data = characterise.simulate("tt", core, unit, candidates, natives, 1e-6,
+                                 (built.segment_width, built.segment_length), tmp_path)
 
     single = characterise.core_row("tt", core[0], data, 1e-6)
     group = characterise.core_row("tt", core[1], data, 1e-6)
@@ -299,4 +366,5 @@ def test_ngspice_tt(tmp_path):
     native = characterise.candidate_row("tt", natives[0], data, 1e-6)
     assert -0.2 < float(native[6]) < 0.3
 
-    assert data["res_27"] == pytest.approx(solve.segment_resistance(50.0, 2.85, "tt", 27.0), rel=1e-4)
+    assert data["res_27"] == pytest.approx(
+        solve.segment_resistance(built.segment_length, built.segment_width, "tt", 27.0), rel=1e-4)

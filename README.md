@@ -163,7 +163,7 @@ simulation of that configuration loads the compiled model.
 | layout/ | `liaison_ref_core.py` and `liaison_ref_amp.py`, the gdstk scripts of the drawn cells |
 | model/ | `liaison_ref.va`, the Verilog-A model, and its cards at the three corners |
 | bench/ | ngspice decks, one per bench, with the shared conditions in `conditions.inc`; `measure.py` for the transient figures; `model.py`, the model bench; the crossings, spread and mismatch runs |
-| char/ | device characterisation (`characterise.py`), the resistor solve (`solve.py`) and their generated tables, made for the first cut's 5/10 NMOS unit; the 10/5 unit was centred in simulation |
+| char/ | device characterisation (`characterise.py`) and the resistor solve (`solve.py`) for the built core's 10/5 NMOS unit and 1.41 × 20 µm segment at tt, ss and ff, with the solved counts beside the centred ones in `tables/built`, and the first cut's 5/10 unit in `tables/first_cut` (`--unit first-cut`) |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs we write, tests/faults the planted faults |
 | doc/ | the datasheet, design review table, design failure notes, the crossings, spread and mismatch records, and the plots with their scripts |
