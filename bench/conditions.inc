@@ -6,23 +6,26 @@
 * .include line, because the last definition wins, and refers to parameters in braces
 * only, because ngspice loses unbraced names once a parameter is defined twice.
 *   t_rise                        supply ramp from 0 V in a transient
+*   supply_start                  the supply at time 0, {vdd} in DC and AC decks (see below)
 *   dip_start, dip_edge           start of a supply dip and the length of both its edges
 *   dip, dip_hold                 the level that vdd falls to, and how long it stays there
 *   vdd_ac                        AC magnitude on the supply
 *   pd_high                       pd drive while asserted (0: held low)
 *   pd_assert, pd_assert_edge     start and length of pd's rising edge
 *   pd_release, pd_release_edge   start and length of its falling edge
-.param t_rise=10u vdd_ac=0
+.param t_rise=10u vdd_ac=0 supply_start=0
 .param dip_start=1 dip_edge=1u dip=0 dip_hold=1u
 .param pd_high=0 pd_assert=1 pd_assert_edge=1n pd_release=2 pd_release_edge=1n
 
 * core conduction bounds, enabled
 .csparam idd_min=3u idd_max=40u vref_min=0.3
 
-* supply: DC value for op, dc, ac and noise, a ramp for a transient
+* Supply: DC value for op, dc, ac and noise, a ramp for a transient. When Newton, gmin and
+* source stepping all fail, ngspice finds the operating point by a transient that starts
+* from the source's value at time 0, so DC and AC decks set supply_start to {vdd}.
 * The dip comes after the ramp, and by default at 1 s, past every run.
 vdd vdd 0 dc {vdd} ac {vdd_ac}
-+ pwl(0 0 {t_rise} {vdd} {dip_start} {vdd} {dip_start + dip_edge} {dip}
++ pwl(0 {supply_start} {t_rise} {vdd} {dip_start} {vdd} {dip_start + dip_edge} {dip}
 + {dip_start + dip_edge + dip_hold} {dip} {dip_start + 2*dip_edge + dip_hold} {vdd})
 
 * pd through the driver's source impedance, never asserted by default (1 s is past every run)

@@ -6,6 +6,7 @@ xref vdd 0 pd vref liaison_ref
 .include conditions.inc
 
 .param vdd=1.8
+.param supply_start={vdd}
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ xref vdd 0 pd vref vg_amp vg_core liaison_ref_split
 .include conditions.inc
 
 .param vdd=1.8
+.param supply_start={vdd}
 
 * Tian probe, 0 V and 0 A at DC so that the bias point is the closed loop's
 vtian vg_amp vg_core dc 0 ac 1

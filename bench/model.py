@@ -277,13 +277,14 @@ def run_all(folder, transistors, card=None):
     if card is not None:
         (folder / "liaison_ref_card.spice").write_text(card)
     supply = float(os.environ["SIGNOFF_VDD"])
-    centre = {"vdd": f"{VDD_CENTRE:g}"}
+    # DC and AC runs start their fallback transient at the full supply, as conditions.inc explains
+    centre = {"vdd": f"{VDD_CENTRE:g}", "supply_start": "{vdd}"}
     # pd follows the supply ramp 1 ns behind it in the wake run, and is released at 100 us
     wake = {"t_rise": f"{T_RISE:g}", "pd_assert": "1n", "pd_assert_edge": f"{T_RISE - 1e-9:g}",
             "pd_release": f"{RELEASE:g}", "pd_release_edge": "1n"}
     simulate(folder, f"temperature_{tag}", deck("V_REF against temperature at 1.8 V", centre,
                                                  temperature_control(f"vref_{tag}.txt", transistors), transistors))
-    simulate(folder, f"line_{tag}", deck("V_REF against the supply", {},
+    simulate(folder, f"line_{tag}", deck("V_REF against the supply", {"supply_start": "{vdd}"},
                                           line_control(f"line_{tag}.txt", transistors), transistors))
     simulate(folder, f"supply_{tag}", deck("supply gain at 1.8 V", centre | {"vdd_ac": "1"},
                                             supply_control(f"supply_{tag}.txt", transistors), transistors))

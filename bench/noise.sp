@@ -5,6 +5,7 @@ xref vdd 0 pd vref liaison_ref
 .include conditions.inc
 
 .param vdd=1.8
+.param supply_start={vdd}
 
 * one res_high_po segment on a source of its own, to check that the kit's poly resistors make noise
 vrtest rtest_in 0 dc 0 ac 1
