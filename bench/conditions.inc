@@ -11,11 +11,12 @@
 *   dip, dip_hold                 the level that vdd falls to, and how long it stays there
 *   vdd_ac                        AC magnitude on the supply
 *   pd_high                       pd drive while asserted (0: held low)
+*   pd_low                        pd drive while released
 *   pd_assert, pd_assert_edge     start and length of pd's rising edge
 *   pd_release, pd_release_edge   start and length of its falling edge
 .param t_rise=10u vdd_ac=0 supply_start=0
 .param dip_start=1 dip_edge=1u dip=0 dip_hold=1u
-.param pd_high=0 pd_assert=1 pd_assert_edge=1n pd_release=2 pd_release_edge=1n
+.param pd_high=0 pd_low=0 pd_assert=1 pd_assert_edge=1n pd_release=2 pd_release_edge=1n
 
 * core conduction bounds, enabled
 .csparam idd_min=3u idd_max=40u vref_min=0.3
@@ -29,7 +30,7 @@ vdd vdd 0 dc {vdd} ac {vdd_ac}
 + {dip_start + dip_edge + dip_hold} {dip} {dip_start + 2*dip_edge + dip_hold} {vdd})
 
 * pd through the driver's source impedance, never asserted by default (1 s is past every run)
-vpd pd_drive 0 pwl(0 0 {pd_assert} 0 {pd_assert + pd_assert_edge} {pd_high} {pd_release} {pd_high} {pd_release + pd_release_edge} 0)
+vpd pd_drive 0 pwl(0 {pd_low} {pd_assert} {pd_low} {pd_assert + pd_assert_edge} {pd_high} {pd_release} {pd_high} {pd_release + pd_release_edge} {pd_low})
 rpd pd_drive pd 2k
 
 * load

@@ -12,15 +12,16 @@ xref vdd 0 pd vref liaison_ref
 
 .control
 set num_threads=1
-save pd xref.xsplit.pdh
+save pd xref.xsplit.pde xref.xsplit.pdh
 tran 100n 320u 0 100n
 
-* the buffer's output pdh follows pd, so each threshold is pd where pdh crosses half of vdd
-meas tran pd_rise find v(pd) when v(xref.xsplit.pdh)=half_vdd rise=1
-meas tran pd_fall find v(pd) when v(xref.xsplit.pdh)=half_vdd fall=1
+* pd is restored to the rails as pde before the hold, so each threshold is pd where pde crosses
+* half of vdd; pdh itself falls 1 to 2 us after pde, at the end of the hold
+meas tran pd_rise find v(pd) when v(xref.xsplit.pde)=half_vdd rise=1 td=15u
+meas tran pd_fall find v(pd) when v(xref.xsplit.pde)=half_vdd fall=1 td=15u
 meas tran pdh_top max v(xref.xsplit.pdh) from=120u to=200u
 meas tran pdh_end max v(xref.xsplit.pdh) from=310u to=320u
-if pd_rise gt 0 and pd_rise lt top_vdd and pd_fall gt 0 and pdh_top gt 0.9*top_vdd and pdh_end lt 0.1*top_vdd
+if pd_rise gt 0.1*top_vdd and pd_rise lt top_vdd and pd_fall gt 0.1*top_vdd and pdh_top gt 0.9*top_vdd and pdh_end lt 0.1*top_vdd
   echo "pd_rise_v = $&pd_rise"
   echo "pd_fall_v = $&pd_fall"
   let hysteresis = 1000*(pd_rise - pd_fall)

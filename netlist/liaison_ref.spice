@@ -10,8 +10,8 @@
 Xcore vdd vss vg_core na nb vref liaison_ref_core
 Xamp vdd vss na nb vg_amp x k z liaison_ref_amp
 Xstartup vdd vss vg_core x s pdh k liaison_ref_startup
-Xuvlo vdd vss pd uv liaison_ref_uvlo
-Xpd vdd vss pd uv pdh vg_core x vref na s z liaison_ref_pd
+Xuvlo vdd vss pde uv liaison_ref_uvlo
+Xpd vdd vss pd uv pde pdh vg_core x vref na s z liaison_ref_pd
 
 * wire loads, about 0.1 fF/um of metal over the estimated run
 CWVG vg_core vss 20f
@@ -24,6 +24,7 @@ CWK k vss 5f
 CWZ z vss 10f
 CWPDH pdh vss 20f
 CWUV uv vss 5f
+CWPDE pde vss 5f
 .ends liaison_ref_split
 
 .subckt liaison_ref vdd vss pd vref

@@ -1,16 +1,22 @@
 * liaison_ref_pd: pd and the supervisor joined, a 1 us hold, one Schmitt buffer, every power-down switch
-.subckt liaison_ref_pd vdd vss pd uv pdh vg x vref na s z
+.subckt liaison_ref_pd vdd vss pd uv pde pdh vg x vref na s z
+
+* pd restored to the rails, so that a pd low level of a few tenths of a volt turns on no switch
+XMIP1 pdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN1 pdn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP2 pde pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN2 pde pdn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * join, low while pd or uv is high
-XMJP1 j1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJP1 j1 pde vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMJP2 j uv j1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMJN1 j pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMJN1 j pde vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJN2 j uv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Hold: t follows j down at once and back up through RT, so the buffer stays asserted at least
 * 1 us after pd and uv are both low. A pd runt of 10 ns empties CT, so every pulse becomes a
 * whole power-down cycle. 10 segments of 0.35/155 and 0.8 pF give about 1.4 us at tt.
-XMTP t pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTP t pde vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTU t uv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT1 j t1 vss sky130_fd_pr__res_high_po w=0.35 l=155
 XRT2 t1 t2 vss sky130_fd_pr__res_high_po w=0.35 l=155
