@@ -98,13 +98,15 @@ def test_at_most_three_runs_at_once(monkeypatch):
 
 
 def test_corners_of_the_configurations():
-    assert len(crossings.CROSSINGS) == 10
+    assert len(crossings.CROSSINGS) == 12
+    assert crossings.CROSSINGS["ff_low_cold"] == ("ff", "low", 1.4, -40)
     assert crossings.CROSSINGS["sf_high_hot"] == ("sf", "high", 1.4, 125)
     assert crossings.CROSSINGS["ss_low_cold"] == ("ss", "low", 1.4, -40)
     assert crossings.CROSSINGS["ff_low_hot"] == ("ff", "low", 1.4, 125)
     assert list(crossings.PD_CORNERS) == ["tt", "slow", "fast"]
     assert list(spread.CASES) == ["tt", "tt_low", "tt_high", "ss_nominal", "ff_nominal", "sf_nominal", "fs_nominal"]
-    assert len(crossings.cases()) == 10 * 5 + 3 * 2 + 3
+    assert len(crossings.cases()) == 12 * 5 + 3 * 2 + 3 + 15
+    assert ("uvlo", "ss_high_hot") in crossings.cases() and ("uvlo", "tt") in crossings.cases()
     assert ("pd_pulse", "slow", "t_width=5e-8") in crossings.cases()
 
 
@@ -116,6 +118,8 @@ def crossing_runs():
     for bench, corner, *at in crossings.cases():
         figures = {figure: 1.0 for name, figure, *_ in crossings.SHORT + crossings.PD if name == bench}
         figures |= {"vref_mv": 500.0, "pm_deg": 60.0, "psrr_db": 50.0, "ipd_ua": 0.01}
+        if bench == "uvlo":
+            figures = {"release_v": 1.1, "assert_v": 1.0, "hysteresis_mv": 80.0, "response_us": 0.1, "hold_us": 1.4}
         run = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures, at=at[0] if at else "")
         runs[crossings.key(run)] = run
     return runs
@@ -138,21 +142,25 @@ def test_crossings_document_keeps_every_case(tmp_path, monkeypatch):
     runs["loop", "ff_low_hot"].figures = {"pm_deg": None, "ugf_khz": 80.0}
     runs["pd_pulse", "slow"].figures = {"wake_us": 3.0}
     runs["pd_pulse", "fast", crossings.RUNT].figures = {"wake_us": 3.0, "overshoot_mv": 31.0}
+    runs["uvlo", "ff_low_cold"].figures["release_v"] = 1.31
 
     table = crossings.write(runs)
     text = (tmp_path / "crossings.md").read_text()
 
     lines = text.splitlines()
     assert "bench/crossings.py" in lines[0]
-    assert table.missed == 2 and table.broken == 4
+    assert table.missed == 3 and table.broken == 4
+    assert "**1.31 miss**" in text
 
     # each corner's figures are the last row that names it before the runt table, after the table of corners
     runt = next(number for number, line in enumerate(lines) if line.startswith("## A 0.05 µs runt"))
+    supervisor = next(number for number, line in enumerate(lines) if line.startswith("## The supply supervisor"))
 
     def row(corner):
         return [line for line in lines[:runt] if line.startswith(f"| {corner} |")][-1]
 
-    assert [line for line in lines[runt:] if line.startswith("| fast |")] == ["| fast | 3 | **31 miss** |"]
+    assert [line for line in lines[runt:supervisor] if line.startswith("| fast |")] == ["| fast | 3 | **31 miss** |"]
+    assert [line for line in lines[supervisor:] if line.startswith("| ff_low_cold |")] == ["| ff_low_cold | **1.31 miss** | 1 | 80 | 0.1 | 1.4 |"]
 
     assert "**455.2 miss**" in row("sf_high_hot")
     assert row("fs_low_cold").count("failed (") == 2
