@@ -40,11 +40,14 @@ gds:
 layout-png: gds
 	$(PYTHON_EXE) doc/plot_layout.py
 
+# the built core's 10/5 unit, then the first cut's 5/10 unit
 char:
-	$(PYTHON) char/characterise.py
+	$(PYTHON) char/characterise.py --unit built
+	$(PYTHON) char/characterise.py --unit first-cut
 
 solve:
-	$(PYTHON) char/solve.py
+	$(PYTHON) char/solve.py --unit built
+	$(PYTHON) char/solve.py --unit first-cut
 
 # recorded runs outside CI, three signoff sim runs at a time
 crossings: netlist gds model

@@ -2,7 +2,7 @@ Resistor values of the plan
 ===========================
 
 The plan's first cut was R1 ≈ 200 kΩ, R2 ≈ 650 kΩ and R3 ≈ 125 kΩ at 1 µA a branch. The
-characterisation (`python3 char/characterise.py`, then `python3 char/solve.py`) found M5 at an inversion
+characterisation (`python3 char/characterise.py --unit first-cut`, then `python3 char/solve.py --unit first-cut`) found M5 at an inversion
 coefficient of about 4 and M8 at the edge of moderate inversion, so ΔV_GS at 27 °C is 128 mV instead of
 n·V_T·ln 4 ≈ 42 mV. The zero-TC solve along the circuit's own operating point, with the resistors'
 temperature coefficient, gives R1 = 58, R2 = 155 and R3 = 22 segments of 2.85 × 50 µm (339 kΩ,
