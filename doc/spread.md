@@ -8,16 +8,16 @@ corner splits between the two terms we read the core's nodes at 27 °C and 1.8 V
 ΔV_GS is V(nb) − V(n8), where n8 joins R1 to the M8 units.
 
 Each case is one op transient of bench/spread.sp, run by `signoff sim bench/spread.toml spread --corner NAME
---samples 0` in a run folder of its own under build/spread/, on commit c27cf09.
-signoff sim reported 'Schematic of liaison_ref_amp, liaison_ref_startup, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
+--samples 0` in a run folder of its own under build/spread/, on commit 8f107bf with uncommitted changes.
+signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_uvlo, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
 The tt row gives absolute values and the others their difference from tt.
 
 | Case | Corner | I_dd (µA) | V_GS5 (mV) | ΔV_GS (mV) | V_REF (mV) |
 |---|---|---|---|---|---|
-| tt, nominal R and C | tt | 13.68 | 467.34 | 91.60 | 499.40 |
+| tt, nominal R and C | tt | 14.08 | 467.34 | 91.60 | 499.40 |
 | tt, low R and C | tt_low | +2.58 | +9.53 | +2.24 | +11.21 |
-| tt, high R and C | tt_high | -1.77 | -7.45 | -1.65 | -8.48 |
-| ss, nominal R and C | ss_nominal | +0.33 | +21.19 | +1.19 | +14.53 |
-| ff, nominal R and C | ff_nominal | -0.32 | -21.20 | -1.20 | -14.56 |
-| sf, nominal R and C | sf_nominal | -0.63 | -28.94 | -1.43 | -19.33 |
-| fs, nominal R and C | fs_nominal | +0.62 | +28.91 | +1.37 | +19.13 |
+| tt, high R and C | tt_high | -1.77 | -7.45 | -1.65 | -8.47 |
+| ss, nominal R and C | ss_nominal | +0.24 | +21.19 | +1.19 | +14.53 |
+| ff, nominal R and C | ff_nominal | -0.22 | -21.20 | -1.20 | -14.55 |
+| sf, nominal R and C | sf_nominal | -0.72 | -28.94 | -1.43 | -19.33 |
+| fs, nominal R and C | fs_nominal | +0.70 | +28.91 | +1.37 | +19.13 |
