@@ -43,7 +43,9 @@ UVLO = [
 ]
 UVLO_CORNERS = {**PD_CORNERS, **CROSSINGS}
 
-# a runt on pd, four times shorter than the pulse of bench/pd_pulse.sp
+# The pulse of bench/pd_pulse.sp and a runt four times shorter. Each is set with --at, because the
+# pulse row of the sign-off configuration sweeps the width when none is given.
+PULSE = "t_width=2e-7"
 RUNT = "t_width=5e-8"
 PD_RUNT = [
     ("pd_pulse", "wake_us", "runt wake-up", "µs", None, 20),
@@ -53,7 +55,8 @@ PD_RUNT = [
 
 def cases():
     short = [(bench, corner) for corner in CROSSINGS for bench in dict.fromkeys(entry[0] for entry in SHORT)]
-    pd = [(bench, corner) for corner in PD_CORNERS for bench in dict.fromkeys(entry[0] for entry in PD)]
+    pd = [(bench, corner, PULSE) if bench == "pd_pulse" else (bench, corner)
+          for corner in PD_CORNERS for bench in dict.fromkeys(entry[0] for entry in PD)]
     runt = [("pd_pulse", corner, RUNT) for corner in PD_CORNERS]
     uvlo = [("uvlo", corner) for corner in UVLO_CORNERS]
     return short + pd + runt + uvlo
@@ -103,11 +106,13 @@ class Table:
         return text
 
     def rows(self, runs, figures, corners, at=""):
+        """A table of figures at each corner; at is one --at setting for every bench, or {bench: setting}."""
         lines = ["| Corner | " + " | ".join(f"{heading} ({unit})" for _, _, heading, unit, _, _ in figures) + " |",
                  "|---" * (len(figures) + 1) + "|"]
         for corner in corners:
-            cells = [self.cell(runs[(bench, corner, at) if at else (bench, corner)], figure, least, most)
-                     for bench, figure, _, _, least, most in figures]
+            settings = [at.get(bench, "") if isinstance(at, dict) else at for bench, *_ in figures]
+            cells = [self.cell(runs[(bench, corner, setting) if setting else (bench, corner)], figure, least, most)
+                     for (bench, figure, _, _, least, most), setting in zip(figures, settings)]
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         return lines
 
@@ -121,7 +126,7 @@ def corner_rows(corners):
 def write(runs):
     table = Table()
     short = table.rows(runs, SHORT, CROSSINGS)
-    pd = table.rows(runs, PD, PD_CORNERS)
+    pd = table.rows(runs, PD, PD_CORNERS, {"pd_pulse": PULSE})
     runt = table.rows(runs, PD_RUNT, PD_CORNERS, RUNT)
     uvlo = table.rows(runs, UVLO, UVLO_CORNERS)
     limits = ["| Figure | Bench | Limit |", "|---|---|---|"]
@@ -151,7 +156,7 @@ def write(runs):
         "other figures are judged against the specification's rows for the same figure, and the overshoot",
         "against the 25 mV target. A figure outside its limit is marked as a miss. The pd_slow wake-up runs from",
         "the last fall of the buffered pd (pdh) through half the supply, and the pd_pulse figures from the",
-        "pulse's falling edge.",
+        f"pulse's falling edge. The pd_pulse bench runs with --at {PULSE}, its own 0.2 µs pulse.",
         "",
         *limits,
         "",

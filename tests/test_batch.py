@@ -108,6 +108,7 @@ def test_corners_of_the_configurations():
     assert len(crossings.cases()) == 12 * 5 + 3 * 2 + 3 + 15
     assert ("uvlo", "ss_high_hot") in crossings.cases() and ("uvlo", "tt") in crossings.cases()
     assert ("pd_pulse", "slow", "t_width=5e-8") in crossings.cases()
+    assert ("pd_pulse", "slow", "t_width=2e-7") in crossings.cases() and ("pd_pulse", "slow") not in crossings.cases()
 
 
 # doc/crossings.md
@@ -140,7 +141,7 @@ def test_crossings_document_keeps_every_case(tmp_path, monkeypatch):
     runs["wake", "fs_low_cold"].fault = "the post of bench wake exited with 1"
     runs["wake", "fs_low_cold"].figures = {}
     runs["loop", "ff_low_hot"].figures = {"pm_deg": None, "ugf_khz": 80.0}
-    runs["pd_pulse", "slow"].figures = {"wake_us": 3.0}
+    runs["pd_pulse", "slow", crossings.PULSE].figures = {"wake_us": 3.0}
     runs["pd_pulse", "fast", crossings.RUNT].figures = {"wake_us": 3.0, "overshoot_mv": 31.0}
     runs["uvlo", "ff_low_cold"].figures["release_v"] = 1.31
 

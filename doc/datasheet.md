@@ -9,8 +9,11 @@ res_high_po strings turn them into currents, and a PMOS mirror copies their sum 
 
 A two-stage Miller amplifier holds the two core nodes equal, a start-up cell kicks the loop out of
 its zero-current state and lets go on a copy of the core current, and a power-down cell stops every
-branch and holds the output at vss. There is no clock and no logic. Power-down is a single pin with
-a Schmitt input, and the macro wakes within 20 µs of its release.
+branch and holds the output at vss. A supply supervisor puts the macro in power-down while vdd is
+below about 1.0 V, and a hold keeps every power-down, from pd or from the supervisor, for at least
+1 µs after both are released, so that a supply dip or a pd runt always ends in an ordinary wake-up.
+There is no clock and no logic. The macro wakes within 20 µs of pd's release or of the supply's
+return.
 
 ## Pins
 
@@ -18,7 +21,7 @@ a Schmitt input, and the macro wakes within 20 µs of its release.
 |---|---|---|---|---|
 | vdd | supply | 1.4 V | 1.98 V | 1.8 V nominal |
 | vss | ground | 0 V | 0 V | ground and substrate |
-| pd | input | 0 V | vdd | power-down, active high, from CMOS logic on vdd. A Schmitt input, so slow edges are allowed (thresholds below) |
+| pd | input | 0 V | vdd | power-down, active high, from CMOS logic on vdd. Restored to the rails by two inverters (threshold below), then held for at least 1 µs and buffered by a Schmitt trigger, so slow edges and runts are allowed |
 | vref | output | 460 mV | 540 mV | reference while enabled, at every corner. Held at vss in power-down. Rated for 5 pF and one input gate |
 
 vref is a high-impedance output (R3 is about 108 kΩ), so it must drive gates and capacitance only.
