@@ -4,8 +4,8 @@
 The corners of the sign-off run are tt, slow and fast. Here we run the short benches once more at the
 crossings that the specification's ranges allow but that no sign-off corner holds, and the pd edge
 benches at the sign-off corners. Every case was run by `signoff sim bench/crossings.toml BENCH --corner NAME
---samples 0` in a run folder of its own under build/crossings/, on commit a2018a0.
-signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
+--samples 0` in a run folder of its own under build/crossings/, on commit 6f5bbe5.
+signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_uvlo, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
 
 ## Corners
 
@@ -21,6 +21,8 @@ signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_pd'; a liste
 | fs_high_hot | fs | high | 1.4 | 125 |
 | ss_low_cold | ss | low | 1.4 | -40 |
 | ff_low_hot | ff | low | 1.4 | 125 |
+| ff_low_cold | ff | low | 1.4 | -40 |
+| ss_high_hot | ss | high | 1.4 | 125 |
 
 The pd edge benches run at tt, slow and fast:
 
@@ -36,7 +38,7 @@ V_REF is judged against 460 to 540 mV, the band that the specification allows at
 other figures are judged against the specification's rows for the same figure, and the overshoot
 against the 25 mV target. A figure outside its limit is marked as a miss. The pd_slow wake-up runs from
 the last fall of the buffered pd (pdh) through half the supply, and the pd_pulse figures from the
-pulse's falling edge.
+pulse's falling edge. The pd_pulse bench runs with --at t_width=2e-7, its own 0.2 µs pulse.
 
 | Figure | Bench | Limit |
 |---|---|---|
@@ -56,40 +58,70 @@ pulse's falling edge.
 | pulse overshoot (mV) | pd_pulse | ≤ 25 |
 | runt wake-up (µs) | pd_pulse | ≤ 20 |
 | runt overshoot (mV) | pd_pulse | ≤ 25 |
+| release (V) | uvlo | ≤ 1.3 |
+| assert (V) | uvlo | none |
+| hysteresis (mV) | uvlo | ≥ 50 |
+| response (µs) | uvlo | ≤ 0.2 |
+| hold (µs) | uvlo | ≥ 1 |
 
 ## Short benches at the crossings
 
 | Corner | V_REF (mV) | wake-up (µs) | wake overshoot (mV) | ramp wake-up (µs) | after the ramp (µs) | ramp overshoot (mV) | phase margin (°) | crossover (kHz) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_low_cold | 492.41 | 4.7877 | 0.88506 | 15.01 | 5.0101 | 1.2839e-05 | 85.872 | 340.51 | 54.957 |
-| sf_low_hot | 491.97 | 7.4299 | 11.419 | 16.503 | 6.5029 | 13.969 | 70.229 | 144.23 | 53.294 |
-| sf_high_cold | 476.52 | 7.1939 | 0.15141 | 17.482 | 7.482 | 1.1917e-05 | 95.8 | 295.66 | 54.917 |
-| sf_high_hot | 470.09 | 8.017 | 0.5245 | 16.192 | 6.1922 | 1.9966 | 75.1 | 106.31 | 50.576 |
-| fs_low_cold | 529.33 | 4.351 | 0.0057927 | 13.057 | 3.0569 | 0.82771 | 79.632 | 330.51 | 57.441 |
-| fs_low_hot | 532.16 | 7.1183 | 3.4097 | 16.278 | 6.278 | 3.7969 | 67.408 | 140.87 | 48.501 |
-| fs_high_cold | 513.07 | 6.4273 | 0.37346 | 15.416 | 5.4164 | 0.015703 | 90.576 | 277.49 | 53.767 |
-| fs_high_hot | 510.33 | 8.6377 | 0.20277 | 17.552 | 7.552 | 0.21115 | 73.17 | 103.03 | 47.288 |
-| ss_low_cold | 524.73 | 4.317 | 0.10429 | 14.145 | 4.1445 | 2.0409 | 85.905 | 362 | 58.268 |
-| ff_low_hot | 499.18 | 7.4153 | 13.941 | 16.092 | 6.0917 | 11.628 | 67.333 | 138.04 | 50.875 |
+| sf_low_cold | 492.41 | 5.8644 | 1.102 | 14.997 | 4.9971 | 1.6931e-05 | 85.872 | 340.51 | 54.957 |
+| sf_low_hot | 491.97 | 8.4708 | 11.383 | 16.52 | 6.5197 | 20.163 | 70.229 | 144.23 | 53.293 |
+| sf_high_cold | 476.52 | 9.4159 | 0.0003261 | 17.827 | 7.8274 | 8.4866e-06 | 95.8 | 295.66 | 54.917 |
+| sf_high_hot | 470.09 | 9.641 | 0.60798 | 18.87 | 8.8697 | 3.4351 | 75.1 | 106.31 | 50.576 |
+| fs_low_cold | 529.33 | 5.3908 | 0.031342 | 14.079 | 4.079 | 2.2791 | 79.632 | 330.51 | 57.441 |
+| fs_low_hot | 532.16 | 8.2745 | 3.4405 | 16.452 | 6.452 | 4.5956 | 67.408 | 140.87 | 48.499 |
+| fs_high_cold | 513.07 | 8.2309 | 0.33006 | 15.822 | 5.8217 | 0.097076 | 90.576 | 277.49 | 53.767 |
+| fs_high_hot | 510.33 | 10.553 | 0.20503 | 17.639 | 7.6392 | 0.39238 | 73.17 | 103.03 | 47.287 |
+| ss_low_cold | 524.73 | 5.4595 | 0.10444 | 15.344 | 5.3442 | 8.986 | 85.905 | 362 | 58.268 |
+| ff_low_hot | 499.18 | 8.5318 | 14.191 | 16.117 | 6.1166 | 10.012 | 67.333 | 138.04 | 50.876 |
+| ff_low_cold | 497.12 | 5.3986 | 1.9678 | 13.603 | 3.6033 | 0.28544 | 80.68 | 319.19 | 57.27 |
+| ss_high_hot | 506.02 | 11.147 | 4.4235 | 19.083 | 9.0826 | 8.6164 | 76.253 | 113.65 | 50.883 |
 
 ## pd edges
 
 | Corner | 1 ms edge wake-up (µs) | 1 ms edge overshoot (mV) | power-down current (µA) | pulse wake-up (µs) | pulse overshoot (mV) |
 |---|---|---|---|---|---|
-| tt | 4.474 | 0.93456 | 7.69e-05 | 5.9462 | 4.8999 |
-| slow | 5.9036 | 1.6522 | 4.689e-05 | 6.7184 | 0.1433 |
-| fast | 5.7916 | 0.00050021 | 0.010909 | 5.2988 | 0.34828 |
+| tt | 4.2707 | 1.6911 | 0.00011243 | 6.7591 | 2.4223 |
+| slow | 7.472 | 2.768 | 6.7577e-05 | 9.8564 | 4.4707 |
+| fast | 5.9581 | 0.00768 | 0.018231 | 6.6726 | 0.0013358 |
 
 ## A 0.05 µs runt on pd (pd_pulse with --at t_width=5e-8)
 
 | Corner | runt wake-up (µs) | runt overshoot (mV) |
 |---|---|---|
-| tt | 6.6597 | 24.163 |
-| slow | 7.7791 | 8.7475 |
-| fast | 5.155 | 0.42885 |
+| tt | 6.7409 | 2.4352 |
+| slow | 8.0503 | 1.1071 |
+| fast | 6.758 | 0.00077522 |
+
+## The supply supervisor
+
+The uvlo bench at the sign-off corners and at every crossing. Its thresholds do not depend on the
+corner's supply, because the bench sweeps vdd itself.
+
+| Corner | release (V) | assert (V) | hysteresis (mV) | response (µs) | hold (µs) |
+|---|---|---|---|---|---|
+| tt | 1.0943 | 1.0042 | 90.182 | 0 | 1.4381 |
+| slow | 1.1422 | 1.0664 | 75.82 | 0.098026 | 1.896 |
+| fast | 0.97134 | 0.86517 | 106.18 | 0 | 1.3406 |
+| sf_low_cold | 1.2106 | 1.1286 | 82.077 | 0.11013 | 1.1079 |
+| sf_low_hot | 0.96131 | 0.86042 | 100.89 | 0.0093866 | 1.1297 |
+| sf_high_cold | 1.2107 | 1.1286 | 82.109 | 0.11016 | 1.7894 |
+| sf_high_hot | 0.96131 | 0.86042 | 100.89 | 0.0092701 | 1.8156 |
+| fs_low_cold | 1.1699 | 1.0843 | 85.567 | 0.038427 | 1.2064 |
+| fs_low_hot | 0.91057 | 0.8151 | 95.469 | 0 | 1.2454 |
+| fs_high_cold | 1.1699 | 1.0843 | 85.567 | 0.038415 | 1.9479 |
+| fs_high_hot | 0.91057 | 0.8151 | 95.467 | 0 | 2.0079 |
+| ss_low_cold | 1.1421 | 1.0664 | 75.796 | 0.098014 | 1.1678 |
+| ff_low_hot | 0.97134 | 0.86517 | 106.18 | 0.0070897 | 1.1572 |
+| ff_low_cold | 1.2452 | 1.1443 | 100.91 | 0.039707 | 1.1273 |
+| ss_high_hot | 0.9086 | 0.81472 | 93.877 | 0.018951 | 1.9096 |
 
 ## Runs without a figure
 
 Every run printed every figure.
 
-Runs: 59. Missing figures: 0. Figures outside their limits: 0.
+Runs: 84. Missing figures: 0. Figures outside their limits: 0.
