@@ -8,7 +8,7 @@ corner splits between the two terms we read the core's nodes at 27 °C and 1.8 V
 ΔV_GS is V(nb) − V(n8), where n8 joins R1 to the M8 units.
 
 Each case is one op transient of bench/spread.sp, run by `signoff sim bench/spread.toml spread --corner NAME
---samples 0` in a run folder of its own under build/spread/, on commit 3534730 with uncommitted changes.
+--samples 0` in a run folder of its own under build/spread/, on commit ad51a6f.
 signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_uvlo, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
 The tt row gives absolute values and the others their difference from tt.
 
