@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before any design work, and a second reading of the plan and the specification
 added two cases (DR11 and DR12). The start-up and second stage were then redesigned, and that change
-was reviewed in the same way (DR13 to DR15). Each finding below names the run that covers it.
+was reviewed in the same way (DR13 to DR15). The findings on the plan beyond the specification
+(DR16 to DR21) and on the supply supervisor and its hold (DR22 to DR25), from one more reading, come
+last. Each finding below names the run that covers it.
 
 Figures are from `signoff run signoff/liaison_ref.toml` on commit f064828, with the core and the
 amplifier extracted from their layouts and the start-up and power-down cells as schematics with
@@ -138,3 +140,78 @@ and C, 1.98 V, 125 °C).
        pull-up and 0.35 µA of keep-alive at tt. The stacks were not lengthened, because a weaker
        pull-up lowers the release level at hot corners.
      - supply_current row: 13.68 µA at tt against 16 µA.
+   * - DR16
+     - fatal
+     - B1: a supervisor threshold of one nfet_01v8_lvt V_GS and one pfet_01v8_lvt V_SG moves about
+       0.6 V between ss at −40 °C and ff at 125 °C, wider than the window between the top of the dip
+       band (0.75 to 0.95 V over the corners and crossings) and the 1.3 V release budget.
+     - The sense device is one pfet_01v8, which moves about 40 mV over process, against a copy of a
+       long pfet_01v8_lvt stack's current, which is strongest at ff and cold
+       (doc/failures/supervisor-threshold.rst). The dip band was measured first at tt, slow, fast
+       and the eight sf and fs crossings (doc/brownout.md, before the fix).
+     - uvlo_release and uvlo_hysteresis rows at every corner, and the uvlo bench at the twelve
+       crossings of doc/crossings.md: release 0.91 to 1.25 V, assert 0.81 to 1.14 V.
+   * - DR17
+     - serious
+     - B2: dips shorter than the supervisor's response are never seen (0 V held 0.2 µs gave 96 mV,
+       0.3 V held 0.2 µs 37 mV, 0.6 V held 2 µs 62 mV at tt).
+     - uv asserts within 0.2 µs, and the hold keeps the macro powered down for 1.1 to 1.9 µs after
+       the supply is back above release, so each dip that it sees becomes a whole power-down cycle.
+     - uvlo_response and uvlo_hold rows, brownout_overshoot and brownout_recovery rows at holds of
+       0.2 and 20 µs, and the sweep over holds of 0.2 to 100 µs in doc/brownout.md.
+   * - DR18
+     - serious
+     - B3: one segment a trim step leaves no range for mismatch at the fast corner.
+     - Not built yet. It belongs to the trim, which comes after the brown-out fix.
+     - Listed under the trim in signoff/pending until the trim is built.
+   * - DR19
+     - serious
+     - B4: a short trim switch's on-resistance and the current level's effect on ΔV_GS reach the
+       model's 1 mV row.
+     - Not built yet, as DR18.
+     - Listed under the trim in signoff/pending until the trim is built.
+   * - DR20
+     - serious
+     - B5: the macro's configuration cannot take netlist/liaison_ref.spice's ideal wire loads in
+       LVS, and a flat extraction has no break in vg for the loop bench.
+     - Not built yet. It belongs to the drawn macro, the last step of the plan.
+     - The macro configuration's drc and lvs checks, once the macro is drawn.
+   * - DR21
+     - serious
+     - B6: a pd runt too short for the switches to finish (20 ns gave 27.3 mV at tt and 27.4 mV at
+       slow, 50 ns 24.2 mV at tt).
+     - pd is restored to the rails and joined with uv ahead of the hold, which every pulse starts, so
+       a pulse of any width becomes a whole power-down cycle.
+     - pd_pulse_overshoot row at 20 ns, 50 ns, 0.2 µs and 1 µs at every corner, and pulses of 10 ns
+       to 1 µs in doc/brownout.md: 4.7 mV at most.
+   * - DR22
+     - serious (not confirmed)
+     - The supervisor's sense node carries 15 to 20 fF against a bias of tens of nA, which fades as
+       the supply falls, so by hand a fall at 1.2 V/µs would leave uv low and fast dips unseen.
+     - None needed. In simulation uv asserts at once at tt and fast and within 0.1 µs at slow,
+       because the sense device's current collapses faster than the bias, and the output pull-up is a
+       pfet_01v8_lvt that still conducts at 0.6 V (doc/failures/supervisor-response.rst).
+     - uvlo_response row (at most 0.10 µs), and dips to 0.3 to 0.75 V held 0.2 to 2 µs in
+       doc/brownout.md, at most 5.3 mV above the settled value at tt.
+   * - DR23
+     - serious
+     - The sense devices' gates sat on pd, so their V_SG was vdd less pd's low level. A pd low level
+       of 0.2 V at the slow corner would have held the macro off or cycled it.
+     - The sense gates sit on vss, and pd is restored to the rails by two inverters (pde) before it
+       reaches any switch of the supervisor or the join.
+     - uvlo and wake benches at slow and fast with pd's low level at 0.3 V (`--at pd_low=0.3`):
+       thresholds within 0.2 mV of those at 0 V, wake 8.9 and 6.9 µs.
+   * - DR24
+     - minor
+     - At −40 °C release sat near the 1.3 V budget (about 1.27 V by hand at ss and ff, 1.29 V at sf),
+       with 20 mV of mismatch at 3σ on top.
+     - The sense devices went from 0.42/6 to 0.42/5, which lowers every threshold by 20 to 50 mV.
+     - uvlo bench at ff with low R and C at −40 °C, the highest crossing: 1.25 V.
+   * - DR25
+     - minor
+     - The hold follows the join, so every pd release waits for it, even after a long power-down:
+       1.1 to 1.9 µs more wake-up, and the 5 µs stretch goes out of reach at tt too.
+     - None. The plan's fix for B6 puts the hold after the join, and the wake row keeps 11 µs of
+       margin. A minimum power-down width counted from assertion would spare long power-downs, at
+       the cost of an edge-triggered timer. It is left for the drawn macro.
+     - wake row at every corner, wake_stretch printed.

@@ -15,19 +15,19 @@ Circuit* (Madeira and Paulino, sections 3 and 4). Because ln K holds only in wea
 solved from characterisation tables for the first cut and then centred in simulation.
 
 ```
-                          vdd
-       ┌─────────────┬─────┴───────┬───────────────┐
-  ┌────┴─────┐  ┌────┴─────┐  ┌────┴─────┐  ┌──────┴──────┐
-  │ pd       │  │ startup  │  │ amp      │  │ core        │
-  │ Schmitt, │  │ injector │  │ na, nb   │  │ MPA MPB MPO ├──► vref
-  │ switches │  │ on vg,   │  │ ─► x     │  │ M5 ×1 M8 ×4 │    5 pF and
-  │ clamps   │  │ sense on │  │ ─► vg    │  │ R1 R2 R3    │    one gate
-  │          │  │ a copy   │  │ keep-    │  │ (drawn)     │
-  │          │  │ of I_A   │  │ alive    │  │             │
-  │          │  │          │  │ (drawn)  │  │             │
-  └────┬─────┘  └────┬─────┘  └────┬─────┘  └──────┬──────┘
-       └─────────────┴─────┬───────┴───────────────┘
-                          vss
+                                     vdd
+       ┌──────────────┬─────────────┬──┴──────────┬───────────────┐
+  ┌────┴─────┐  ┌─────┴────┐  ┌─────┴────┐  ┌─────┴────┐  ┌───────┴─────┐
+  │ uvlo     │  │ pd       │  │ startup  │  │ amp      │  │ core        │
+  │ pfet_01v8│uv│ restore, │  │ injector │  │ na, nb   │  │ MPA MPB MPO ├──► vref
+  │ V_SG vs  ├─►│ join,    │  │ on vg,   │  │ ─► x     │  │ M5 ×1 M8 ×4 │    5 pF and
+  │ lvt      │  │ 1 µs     │  │ sense on │  │ ─► vg    │  │ R1 R2 R3    │    one gate
+  │ stack    │◄─┤ hold,    │  │ a copy   │  │ keep-    │  │ (drawn)     │
+  │          │  │ Schmitt, │  │ of I_A   │  │ alive    │  │             │
+  │          │  │ switches │  │          │  │ (drawn)  │  │             │
+  └────┬─────┘  └────┬─────┘  └────┬─────┘  └────┬─────┘  └──────┬──────┘
+       └─────────────┴─────────────┴──┬──────────┴───────────────┘
+                                     vss
 ```
 
 The start-up pulls vg down through a current-limited injector until a quarter-unit copy of the core
@@ -36,6 +36,16 @@ the core current times a resistor of the core's own kind, so the release follows
 every corner, at 40 to 70 % of its settled value. The second stage has a small keep-alive sink biased
 from the start-up cell, so vg keeps a pull-down while the core current is missing. Power-down sets vg,
 x and Cc's far plate z to vdd, and clears vref, na, s and c.
+
+The supply supervisor (uvlo) asserts uv while vdd is below its threshold, 1.00 V at tt. Its sense
+device is one pfet_01v8 with the whole supply as V_SG, against a copy of a long pfet_01v8_lvt stack's
+current, so the threshold moves only about 0.33 V over process and −40 to 125 °C, and it has 64 to
+106 mV of hysteresis. The power-down cell restores pd to the rails, joins it with uv, and holds the
+join for 1.1 to 1.9 µs after both are low before its Schmitt buffer releases the switches. So a
+supply dip that the supervisor sees, and a pd pulse of any width, end in a whole power-down cycle and
+an ordinary wake-up. We chose a supervisor over a start-up that cannot leave vg low, because the
+top of the dip band that overshoots stays between 0.75 and 0.95 V at every corner and crossing
+(doc/brownout.md), which leaves room for a threshold of about 0.8 to 1.25 V.
 
 ## Ports
 
