@@ -59,43 +59,58 @@ top of the dip band that overshoots stays between 0.75 and 0.95 V at every corne
 ## Results
 
 doc/datasheet.md gives every figure as min, typ and max with its source and run, the noise, the
-supply-rejection curve to 10 MHz, the 300-sample mismatch split, the model and its cards. The table
-below follows it. The core and the amplifier are drawn, and every row simulates their extractions,
-with the start-up and power-down cells still schematics with estimated wire loads ("extracted" below).
-The figures come from `signoff run` on each configuration in signoff/ (`make signoff`) on commit
-f064828, which CI repeats. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C)
-and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the rows of the models configuration
-as met "on the schematic", because two of the four cells are still schematics.
+supply-rejection curve to 10 MHz, the 300-sample mismatch split, the supervisor, the model and its
+cards. The table below follows it. The core and the amplifier are drawn, and every row simulates
+their extractions, with the start-up, power-down and supervisor cells still schematics with estimated
+wire loads ("extracted" below). The figures come from `signoff run` on each configuration in
+signoff/ (`make signoff`) on commit 92f05ca, which CI repeats. Corners are tt (1.8 V, 27 °C), slow
+(ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the
+rows of the models configuration as met "on the schematic", because three of the five cells are
+still schematics.
 
 | Figure | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | V_REF (mV) | 490 to 510 at tt, 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
 | Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.6 | 44.3 | 49.1 | extracted | met, stretch met |
-| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.32 | 0.23 | 0.62 | extracted | met |
+| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.52 | 0.24 | 0.62 | extracted | met |
 | Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 53.4 | 55.8 | 51.4 | extracted | met |
 | Phase margin, Tian's method at the amplifier output (°) | ≥ 55 | 80.4 | 96.0 | 69.1 | extracted | met |
-| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 4.3 | 6.7 | 5.9 | extracted | met, stretch missed at slow and fast |
-| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 13.7 | 16.2 | 12.5 | extracted | met |
-| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 3.7 | 6.2 | 2.5 | extracted | stretch missed at slow |
-| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.5 | 0.06 | 0.0003 | extracted | met |
-| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 4.6 | 0.06 | 2.1 | extracted | met |
-| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 0.08 | extracted | met |
-| Supply current (µA) | ≤ 16 at tt | 13.7 |  |  | extracted | met |
-| Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.011 | extracted | met |
+| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 5.7 | 8.1 | 6.7 | extracted | met, stretch missed |
+| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 14.0 | 16.4 | 12.6 | extracted | met |
+| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 4.0 | 6.4 | 2.6 | extracted | stretch missed at slow |
+| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.2 | 0.99 | 0.001 | extracted | met |
+| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 5.7 | 0.11 | 2.2 | extracted | met |
+| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 11.6 | extracted | met |
+| Peak above settled V_REF after a supply dip to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs (mV) | ≤ 25 (project row) | 8.8 | 6.0 | 12.4 | extracted | met |
+| Recovery from that dip to within 2 mV (µs) | ≤ 20 (project row) | 6.9 | 10.1 | 6.2 | extracted | met |
+| Peak above settled V_REF after a pd pulse of 20 ns to 1 µs (mV) | ≤ 25 (project row) | 2.6 | 4.7 | 0.001 | extracted | met |
+| Supervisor release, vdd rising (V) | ≤ 1.3 (project row) | 1.094 | 1.142 | 0.971 | extracted | met |
+| Supervisor hysteresis (mV) | ≥ 50 (project row) | 90.2 | 75.8 | 106.2 | extracted | met |
+| Supervisor response at 1.2 V/µs (µs) | ≤ 0.2 (project row) | 0 | 0.098 | 0 | extracted | met |
+| Hold after the supply's return (µs) | ≥ 1 (project row) | 1.44 | 1.90 | 1.34 | extracted | met |
+| Supply current (µA) | ≤ 16 at tt | 14.1 |  |  | extracted | met |
+| Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.018 | extracted | met |
 | V_REF after a 1 ms supply ramp (mV) | 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
 | σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 6.63 |  |  | extracted | met |
 | Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.445 | 0.476 | 0.460 | model and extracted | met |
 | Model less transistors, line change (mV) | ≤ 0.5 (project row) | 0.030 | 0.011 | 0.097 | model and extracted | met |
 | Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.052 | 0.029 | 0.031 | model and extracted | met |
-| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.003 | 0.006 | 0.011 | model and extracted | met |
+| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.011 | 0.007 | 0.015 | model and extracted | met |
 | Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.5 | 44.2 | 49.5 | extracted core, `signoff run signoff/liaison_ref_core.toml` | met |
 | Phase margin with the drawn amplifier alone, phase_margin_amp (°) | ≥ 55 | 81.8 | 99.8 | 69.9 | extracted amplifier, `signoff run signoff/liaison_ref_amp.toml` | met |
 
-The overshoot rows are the project's own: the peak of V_REF above the value that a settled run at
-the same corner ends on. So are the three model rows on differences, whose reasons are in
-signoff/liaison_ref.toml. The model bench fits the core's own nodes, never V_REF, so its 1 mV row
-tests the core's equation. Three planted faults are caught: the keep-alive left on in power-down
-(pd_current), one R3 segment too many (model) and one R1 segment left out of the drawn core (LVS).
+The overshoot, dip, pulse and supervisor rows are the project's own: the peak of V_REF above the
+value that a settled run at the same corner ends on, and the supervisor's budgets from the plan. So
+are the three model rows on differences, whose reasons are in signoff/liaison_ref.toml. The model
+bench fits the core's own nodes, never V_REF, so its 1 mV row tests the core's equation. Four planted
+faults are caught: the keep-alive left on in power-down (pd_current), one R3 segment too many
+(model), the hold capacitor drawn a tenth of its width (uvlo_hold) and one R1 segment left out of
+the drawn core (LVS).
+
+The line figure at tt, −40 °C carries a 0.46 mV step at 1.44 V, where ngspice converges by gmin
+stepping at its default tolerance. The same deck run without the configuration's .spiceinit reads
+0.07 mV.
+The hold adds 1.3 to 1.9 µs to every wake-up, so the 5 µs stretch is now missed at tt as well.
 
 ![V_REF against temperature](doc/vref_temperature.png) ![Supply rejection](doc/psrr_frequency.png)
 ![Wake-up](doc/wake.png)
@@ -122,24 +137,33 @@ DRC (KLayout and Magic), LVS and extraction. The pictures are made by `make layo
 
 ### Crossings, spread and mismatch
 
-`make crossings` runs op, wake, ramp, loop and psrr at ten crossings of process, passives and
-temperature at 1.4 V, and the 1 ms pd edge, the 0.2 µs pd pulse and a 0.05 µs runt at tt, slow and
-fast, with the core and amplifier extracted. doc/crossings.md records every figure, misses included.
-Every case printed every figure and none is outside its limit. V_REF stays between 470.1 mV (sf,
-high R and C, 125 °C) and 532.2 mV (fs, low R and C, 125 °C), so 10.1 mV are left below the window and
-7.8 mV above it, against the 10 mV we aimed for. The 62 mV spread is wider than 80 − 2 × 10 mV, so
-no centring gives 10 mV on both sides. The slowest crossing wakes from a 10 µs ramp in 17.6 µs, the
-lowest phase margin is 67.3°, and the largest overshoot is 24.2 mV, after a 0.05 µs runt on pd at
-tt, close to the 25 mV target.
+`make crossings` runs op, wake, ramp, loop and psrr at twelve crossings of process, passives and
+temperature at 1.4 V, the 1 ms pd edge, the 0.2 µs pd pulse and a 0.05 µs runt at tt, slow and
+fast, and the supervisor's bench at all fifteen, with the core and amplifier extracted.
+doc/crossings.md records every figure, misses included. Every case printed every figure and none is
+outside its limit. V_REF stays between 470.1 mV (sf, high R and C, 125 °C) and 532.2 mV (fs, low R
+and C, 125 °C), so 10.1 mV are left below the window and 7.8 mV above it, against the 10 mV we aimed
+for. The 62 mV spread is wider than 80 − 2 × 10 mV, so no centring gives 10 mV on both sides. The
+slowest crossing wakes from a 10 µs ramp in 19.1 µs (ss, high R and C, 125 °C), the lowest phase
+margin is 67.3°, and the largest overshoot is 20.2 mV, after the 10 µs ramp at sf with low R and C,
+125 °C. The supervisor releases at 0.91 to 1.25 V and asserts at 0.81 to 1.14 V over all fifteen.
 
-`make spread` splits V_REF into its V_GS5 and ΔV_GS terms at seven cases (doc/spread.md, run before
-the amplifier was drawn). The resistor corner moves V_REF by +11.2 and −8.5 mV, and the NMOS
-threshold by ±14.5 (ss, ff) and ±19.3 mV (sf, fs).
+`make brownout` sweeps supply dips from 0 to 1.3 V in 50 mV steps, held 0.2 to 100 µs, at tt, slow
+and fast, the 20 µs dips at the eight sf and fs crossings, the same dips with pd held high, and pd
+pulses of 10 ns to 1 µs (723 runs, doc/brownout.md). Before the fix a 20 µs dip to 0.6 V left V_REF
+490 mV above its settled value at tt, and 275 cases missed. After it every case is inside its limits:
+at most 16.4 mV of overshoot and 12.6 µs of recovery (a 20 µs dip to 0.25 V at sf with high R and C,
+125 °C), 5.7 mV on vref with pd held high, and 4.7 mV after a pd pulse.
+
+`make spread` splits V_REF into its V_GS5 and ΔV_GS terms at seven cases (doc/spread.md). The
+resistor corner moves V_REF by +11.2 and −8.5 mV, and the NMOS threshold by ±14.5 (ss, ff) and
+±19.3 mV (sf, fs).
 
 `make mismatch` runs 300 mismatch samples at tt and splits σ² by matched group (doc/mismatch.md):
 σ is 6.70 mV (mean 499.31 mV, range 477.69 to 515.95 mV) against 8 mV. The amplifier's mirror load
 gives 40 % of σ², the core's PMOS mirror 28 %, M5 and M8 17 %, the native pair 14 % and the resistor
-array under 1 %.
+array under 1 %. That record was run on commit 3dfbefc, before the supervisor. The supervisor and the
+hold carry no current in V_REF's path, and the 30 samples of the sign-off run still give 6.63 mV.
 
 signoff/pending lists every missed figure and every part that is not built yet. Design failures met
 on the way are in doc/failures, and the design review findings with the run that covers each are in
@@ -159,6 +183,7 @@ The tests and the layout need python3 with numpy, pytest and gdstk 1.0.3, and th
     make crossings   # the recorded crossings run, doc/crossings.md (not in CI)
     make spread      # the recorded spread run, doc/spread.md (not in CI)
     make mismatch    # 300 mismatch samples and their split, doc/mismatch.md (not in CI)
+    make brownout    # the recorded supply-dip sweep, doc/brownout.md (not in CI; SECTION and TITLE name its section)
     make plots       # the curves and layout pictures in doc/ (not in CI)
 
 While designing, one bench at one corner runs with
@@ -169,10 +194,10 @@ simulation of that configuration loads the compiled model.
 
 | Path | Contents |
 |---|---|
-| netlist/ | the four leaf cells and the top level `liaison_ref.spice`, which includes them and adds the wire loads; `liaison_ref_core.spice` is written by `make_core.py`, which holds every core size |
+| netlist/ | the five leaf cells and the top level `liaison_ref.spice`, which includes them and adds the wire loads; `liaison_ref_core.spice` is written by `make_core.py`, which holds every core size |
 | layout/ | `liaison_ref_core.py` and `liaison_ref_amp.py`, the gdstk scripts of the drawn cells |
 | model/ | `liaison_ref.va`, the Verilog-A model, and its cards at the three corners |
-| bench/ | ngspice decks, one per bench, with the shared conditions in `conditions.inc`; `measure.py` for the transient figures; `model.py`, the model bench; the crossings, spread and mismatch runs |
+| bench/ | ngspice decks, one per bench, with the shared conditions in `conditions.inc`; `measure.py` for the transient figures; `model.py`, the model bench; the crossings, spread, supply-dip and mismatch runs |
 | char/ | device characterisation (`characterise.py`) and the resistor solve (`solve.py`) for the built core's 10/5 NMOS unit and 1.41 × 20 µm segment at tt, ss and ff, with the solved counts beside the centred ones in `tables/built`, and the first cut's 5/10 unit in `tables/first_cut` (`--unit first-cut`) |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs we write, tests/faults the planted faults |

@@ -47,9 +47,9 @@ name another supply or temperature sweep it at each of the three corners.
 Every figure is one of two kinds:
 
 - **Extracted**: the core and the amplifier are simulated from their extracted layouts (C only),
-  and the start-up and power-down cells, which are not drawn yet, as schematics with junction
+  and the start-up, power-down and supervisor cells, which are not drawn yet, as schematics with junction
   areas and estimated wire loads. This is how the sign-off configuration simulates the macro.
-  signoff labels these rows "met on the schematic", because two of the four cells are schematics.
+  signoff labels these rows "met on the schematic", because three of the five cells are schematics.
   "Extracted core" and "extracted amplifier" mark the runs of a drawn cell's own configuration,
   where the other cells are schematics.
 - **Model**: the Verilog-A model of model/liaison_ref.va with the card fitted at the same corner.
@@ -58,12 +58,13 @@ The runs, each on the commit named:
 
 | Run | Command | Commit |
 |---|---|---|
-| S1 | `signoff run signoff/liaison_ref.toml` (every row of the specification) | f064828 |
-| S2 | `signoff run signoff/liaison_ref_amp.toml` (the drawn amplifier alone) | f064828 |
-| S3 | `signoff run signoff/liaison_ref_core.toml` (the drawn core alone) | f064828 |
-| D1 | `signoff sim signoff/liaison_ref.toml BENCH --corner C` for noise, psrr_curve, pd_threshold and supply | 2064f8b |
-| D2 | `make mismatch`, 300 samples of the op bench at tt (doc/mismatch.md) | 3dfbefc |
-| D3 | `make crossings` (doc/crossings.md) | a2018a0 |
+| S1 | `signoff run signoff/liaison_ref.toml` (every row of the specification and the project's rows) | 92f05ca |
+| S2 | `signoff run signoff/liaison_ref_amp.toml` (the drawn amplifier alone) | 92f05ca |
+| S3 | `signoff run signoff/liaison_ref_core.toml` (the drawn core alone) | 92f05ca |
+| D1 | `signoff sim signoff/liaison_ref.toml BENCH --corner C` for noise, psrr_curve, pd_threshold and supply | ed15dc6 |
+| D2 | `make mismatch`, 300 samples of the op bench at tt (doc/mismatch.md), before the supervisor | 3dfbefc |
+| D3 | `make crossings` (doc/crossings.md) | 6f5bbe5 |
+| D4 | `make brownout`, before the fix on 49384c7 and after it on ed15dc6 (doc/brownout.md) | |
 
 CI repeats S1 to S3 on every landing.
 
@@ -75,7 +76,7 @@ CI repeats S1 to S3 on every landing.
 | V_REF over the crossings | sf, fs, ss and ff with low or high R and C at 1.4 V, −40 and 125 °C | 470.1 | | 532.2 | mV | 460 to 540 | extracted | D3 |
 | Temperature coefficient | −40 to 125 °C at 1.8 V, box method | 35.6 | 35.6 | 49.1 | ppm/°C | ≤ 200 (stretch ≤ 60 at tt) | extracted | S1 |
 | Temperature coefficient, core alone | as above, amplifier as schematic | 35.5 | 35.5 | 49.5 | ppm/°C | ≤ 200 | extracted core | S3 |
-| Line regulation | V_REF change from 1.4 to 1.98 V, worst of −40 and 125 °C | 0.23 | 0.32 | 0.62 | mV | ≤ 3 | extracted | S1 |
+| Line regulation | V_REF change from 1.4 to 1.98 V, worst of −40 and 125 °C | 0.24 | 0.52 | 0.62 | mV | ≤ 3 | extracted | S1 |
 | σ(V_REF), mismatch | tt, 30 samples | | 6.63 | | mV | ≤ 8 | extracted | S1 |
 | σ(V_REF), mismatch | tt, 300 samples | | 6.70 | | mV | | extracted | D2 |
 | V_REF after a 1 ms supply ramp | | 499.4 | 499.4 | 508.4 | mV | 460 to 540 | extracted | S1 |
@@ -114,27 +115,72 @@ figure.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, enabled | | 12.1 | 13.7 | 15.7 | µA | ≤ 16 at tt | extracted | S1 (tt), D1 |
-| Supply current, power-down | from the running state | 0.00006 | 0.00009 | 0.011 | µA | ≤ 0.2 at fast | extracted | S1 (fast), D1 |
-| Wake-up from pd release | to within 2 mV of the settled V_REF | 4.3 | 4.3 | 6.7 | µs | ≤ 20 (stretch ≤ 5) | extracted | S1 |
-| Wake-up from a 10 µs supply ramp | from the start of the ramp | 12.5 | 13.7 | 16.2 | µs | ≤ 20 | extracted | S1 |
-| Wake-up after a 10 µs supply ramp | from the end of the ramp | 2.5 | 3.7 | 6.2 | µs | stretch ≤ 5 | extracted | S1 |
-| Overshoot after pd release | peak above the settled V_REF | 0.0003 | 1.5 | 1.5 | mV | ≤ 25 (project row) | extracted | S1 |
-| Overshoot, 10 µs supply ramp | peak above the settled V_REF | 0.06 | 4.6 | 4.6 | mV | ≤ 25 (project row) | extracted | S1 |
-| Overshoot, 1 ms supply ramp | peak above the settled V_REF | 0.04 | 0.06 | 0.08 | mV | ≤ 25 (project row) | extracted | S1 |
-| pd rising threshold | pd where the power-down buffer switches | 0.92 | 1.09 | 1.20 | V | | extracted | D1 |
-| pd falling threshold | | 0.32 | 0.57 | 0.70 | V | | extracted | D1 |
+| Supply current, enabled | | 12.3 | 14.1 | 16.3 | µA | ≤ 16 at tt | extracted | S1 (tt), D1 |
+| Supply current, power-down | from the running state | 0.00008 | 0.00012 | 0.018 | µA | ≤ 0.2 at fast | extracted | S1 (fast), D1 |
+| Wake-up from pd release | to within 2 mV of the settled V_REF, the hold included | 5.7 | 5.7 | 8.1 | µs | ≤ 20 (stretch ≤ 5) | extracted | S1 |
+| Wake-up from a 10 µs supply ramp | from the start of the ramp | 12.6 | 14.0 | 16.4 | µs | ≤ 20 | extracted | S1 |
+| Wake-up after a 10 µs supply ramp | from the end of the ramp | 2.6 | 4.0 | 6.4 | µs | stretch ≤ 5 | extracted | S1 |
+| Overshoot after pd release | peak above the settled V_REF | 0.001 | 1.2 | 1.2 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot, 10 µs supply ramp | peak above the settled V_REF | 0.11 | 5.7 | 5.7 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot, 1 ms supply ramp | peak above the settled V_REF | 0.04 | 0.06 | 11.6 | mV | ≤ 25 (project row) | extracted | S1 |
+| pd rising threshold | pd where its restored copy pde switches | 0.57 | 0.74 | 0.87 | V | | extracted | D1 |
+| pd falling threshold | | 0.53 | 0.74 | 0.87 | V | | extracted | D1 |
 
 In power-down vg, x and Cc's far plate are tied to vdd and vref, na and the start-up nodes to vss,
-so every branch stops and Cc keeps most of its charge. On release the start-up pulls vg down until
-a quarter-unit copy of the core current lifts its sense node, and the loop settles from there. It
-may fire 1 to 4 times before it lets go for good, which shows as steps in the wake-up curve below,
-and the peak above the final value stays under 5 mV at every corner. The stretch goal of 5 µs is
-missed at slow (6.7 µs) and fast (5.9 µs), and after a supply ramp at slow (6.2 µs).
+so every branch stops and Cc keeps most of its charge. pd is restored to the rails by two inverters,
+so it has no input hysteresis of its own (42 mV at slow, none at tt and fast). After pd falls the
+hold keeps the switches on for 1.3 to 1.9 µs (the supervisor's hold row), and a Schmitt trigger
+then releases them, so a slow or noisy pd edge only restarts the hold. On release the start-up pulls
+vg down until a quarter-unit copy of the core current lifts its sense node, and the loop settles from
+there. It fires 3 to 5 times before it lets go for good, which shows as steps in the wake-up curve
+below, and the peak above the final value stays under 5 mV at every corner. The hold is part of
+every wake-up figure, so the stretch goal of 5 µs is now missed at all three corners. Three attempts
+at a start-up that lets go once are recorded in doc/failures/wake-stretch.rst.
 
 The wake times come from the sign-off benches at ngspice's default tolerance. The model bench runs
-the same transient at a relative tolerance of 1e-5 and reads 4.52, 6.98 and 5.83 µs at tt, slow and fast, so these
-figures carry up to 6 % of solver error.
+the same transient at a relative tolerance of 1e-5 and reads 5.78, 8.84 and 6.85 µs at tt, slow and
+fast (S1), so these figures carry up to 9 % of solver error.
+
+## Supply supervisor and brown-out
+
+The supervisor (liaison_ref_uvlo) compares the supply with the V_SG of one pfet_01v8 that carries a
+copy of a long pfet_01v8_lvt stack's current. Below its threshold uv is asserted, and uv joins pd
+ahead of the hold and the Schmitt buffer, so the macro sits in its power-down state. When both pd and
+uv are low again the hold keeps the switches on for at least 1 µs more, and the macro then wakes as
+it does from a pd release. A supply dip, a pd runt and a pd pulse of any width therefore all end in a
+whole power-down cycle. The supervisor's bias is cut in power-down.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Release | vdd rising at 10 mV/µs | 0.971 | 1.094 | 1.142 | V | ≤ 1.3 (project row) | extracted | S1 |
+| Release over the crossings | sf, fs, ss and ff with low or high R and C, −40 and 125 °C | 0.909 | | 1.245 | V | ≤ 1.3 | extracted | D3 |
+| Assert | vdd falling at 10 mV/µs | 0.865 | 1.004 | 1.066 | V | | extracted | S1 |
+| Assert over the crossings | as above | 0.815 | | 1.144 | V | | extracted | D3 |
+| Hysteresis | release less assert | 75.8 | 90.2 | 106.2 | mV | ≥ 50 (project row) | extracted | S1 |
+| Response | from vdd falling through assert at 1.2 V/µs to uv asserted | 0 | 0 | 0.10 | µs | ≤ 0.2 (project row) | extracted | S1 |
+| Hold | from vdd rising through release at 1.2 V/µs to the switches' release | 1.34 | 1.44 | 1.90 | µs | ≥ 1 (project row) | extracted | S1 |
+| Hold over the crossings | as above | 1.11 | | 2.01 | µs | ≥ 1 | extracted | D3 |
+| Static current | tt, 1.8 V: supply current with the supervisor and hold less that before them (13.68 µA on commit f064828) | | 0.40 | | µA | ≤ 0.5 | extracted | S1 |
+
+The top of the band of dip levels that overshot before the fix lay between 0.75 and 0.95 V over the
+corners and crossings (doc/brownout.md, before the fix), and the supervisor asserts above it at each.
+Its threshold is lowest slow or fast and hot (0.815 V at ss with high R and C and at fs, 125 °C) and
+highest fast and cold (1.245 V release at ff with low R and C, −40 °C).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Overshoot after a supply dip | vdd to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs, 1 µs edges | 6.0 | 8.8 | 12.4 | mV | ≤ 25 (project row) | extracted | S1 |
+| Recovery after a supply dip | from the supply's return to within 2 mV | 6.2 | 6.9 | 10.1 | µs | ≤ 20 (project row) | extracted | S1 |
+| Overshoot after a supply dip, sweep | 0 to 1.3 V in 50 mV steps, held 0.2 to 100 µs; tt, slow, fast and, at 20 µs, the sf and fs crossings | | | 16.4 | mV | | extracted | D4 |
+| Recovery after a supply dip, sweep | as above | | | 12.6 | µs | | extracted | D4 |
+| V_REF in power-down through a dip | pd held high, every dip level held 20 µs | | | 5.7 | mV | | extracted | D4 |
+| Overshoot after a pd pulse | 20 ns, 50 ns, 0.2 µs and 1 µs on the settled reference | 0.001 | 2.6 | 4.7 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot after a pd pulse, sweep | 10 ns to 1 µs | | | 4.7 | mV | | extracted | D4 |
+
+Dips that stay above the assert level are ridden through by the loop. The largest of those, 15.3 mV,
+is a 100 µs dip to 1.0 V at fast, just above its 0.87 V assert. Before the fix a 20 µs dip to 0.6 V
+left V_REF 490 mV above its settled value at tt, and the worst dip overshot by 539 mV at tt,
+669 mV at slow, 229 mV at fast and 682 mV at sf with low R and C, −40 °C. doc/brownout.md holds both sweeps, case by case.
 
 ## Stability
 
@@ -174,7 +220,7 @@ margin must absorb.
 |---|---|---|---|---|
 | liaison_ref_core | 131.0 × 168.4 | 22,064 | layout/liaison_ref_core.py | S3 |
 | liaison_ref_amp | 158.9 × 89.8 | 14,262 | layout/liaison_ref_amp.py | S2 |
-| liaison_ref_startup, liaison_ref_pd | not drawn yet | | | |
+| liaison_ref_startup, liaison_ref_pd, liaison_ref_uvlo | not drawn yet | | | |
 
 The areas are the bounding box of every layer, implants and markers included, as signoff measures
 them. Both cells pass DRC (KLayout and Magic), LVS and extraction in S2 and S3. Their ports are
@@ -241,18 +287,23 @@ which runs the model bench at each corner.
 | Model against transistors | largest V_REF difference, −40 to 125 °C at 1.8 V | 0.445 | 0.476 | 0.460 | mV | ≤ 1 | model and extracted | S1 |
 | Line change, model less transistors | 1.4 to 1.98 V at the corner's temperature | 0.030 | 0.011 | 0.097 | mV | ≤ 0.5 (project row) | model and extracted | S1 |
 | Supply rejection at 10 kHz, model less transistors | 1.8 V | 0.052 | 0.029 | 0.031 | dB | ≤ 3 (project row) | model and extracted | S1 |
-| Wake time, model less transistors | share of the transistors' wake time | 0.003 | 0.006 | 0.011 | % | ≤ 20 (project row) | model and extracted | S1 |
+| Wake time, model less transistors | share of the transistors' wake time | 0.011 | 0.007 | 0.015 | % | ≤ 20 (project row) | model and extracted | S1 |
 
 Most of the model error is the mirror ratio, which the model leaves out. In a probe of the
 schematic core at tt it falls from 4.0004 at −40 °C to 3.9973 at 125 °C, as vref and nb, the drains
 of the output units and of MPB, move apart with temperature. The model does not give noise, the
-supply path above the loop's crossover (the notch near 1.5 MHz), the start-up kicks, the overshoot
-or the hysteresis of pd. Its supply slope is taken at 1.8 V, so it is a tangent over the 1.4 to
-1.98 V range.
+supply path above the loop's crossover (the notch near 1.5 MHz), the start-up kicks, the overshoot,
+the hold or the supervisor, so a supply dip in a system simulation needs the transistors. Its supply
+slope is taken at 1.8 V, so it is a tangent over the 1.4 to 1.98 V range.
 
 ## Known limits
 
-- The start-up and power-down cells are not drawn, so their wiring is estimated.
-- The stretch wake-up of 5 µs is missed at slow and fast, and after a supply ramp at slow.
+- The start-up, power-down and supervisor cells are not drawn, so their wiring is estimated.
+- The stretch wake-up of 5 µs is missed at every corner, because the hold adds 1.3 to 1.9 µs, and
+  after a supply ramp at slow.
+- A supply dip that stays above the supervisor's assert level (0.87 V at fast, 1.00 V at tt) is
+  ridden through by the loop and can leave up to 15 mV of overshoot.
+- The slowest crossing wakes from a 10 µs supply ramp in 19.1 µs (ss with high R and C, 125 °C,
+  1.4 V), 0.9 µs inside the specification's 20 µs (doc/crossings.md).
 - Supply rejection drops to 23.7 dB near 1.6 MHz at slow.
 - Mismatch is untrimmed. The four-bit trim of the R1/R2 current ratio is later work.
