@@ -116,8 +116,9 @@ The hold adds 1.3 to 1.9 µs to every wake-up, so the 5 µs stretch is now misse
 ![Wake-up](doc/wake.png)
 
 The curves are made by `make plots` from `signoff sim` runs of the models configuration, so they are
-extracted, and the model is drawn beside the transistors. The steps in the first 4 µs of the
-wake-up are the start-up firing again before it lets go (doc/design_review.rst, DR14).
+extracted, and the model is drawn beside the transistors. After pd's release V_REF stays at zero
+through the hold, 1.3 to 1.9 µs, and the steps that follow are the start-up firing again before it
+lets go (doc/design_review.rst, DR14).
 
 ### The drawn cells
 

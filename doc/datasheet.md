@@ -255,8 +255,8 @@ Supply rejection from 1 Hz to 10 MHz, extracted, each corner at its own supply a
 
 V_REF after pd release, extracted, each corner at its own supply and temperature (wake bench).
 
-The plots are made by `make plots` from `signoff sim` runs on commit 3dfbefc, and the layouts
-by `make layout-png`.
+The plots are made by `make plots` from `signoff sim` runs on commit 0ecce7b, whose circuit is that of S1,
+and the layouts by `make layout-png`.
 
 ## Verilog-A model
 
