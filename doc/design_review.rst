@@ -7,10 +7,11 @@ was reviewed in the same way (DR13 to DR15). The findings on the plan beyond the
 (DR16 to DR21) and on the supply supervisor and its hold (DR22 to DR25), from one more reading, come
 last. Each finding below names the run that covers it.
 
-Figures are from `signoff run signoff/liaison_ref.toml` on commit f064828, with the core and the
-amplifier extracted from their layouts and the start-up and power-down cells as schematics with
-estimated wire loads, unless a single `signoff sim` run on commit 2064f8b or the recorded crossings
-run (doc/crossings.md, `make crossings`) is named. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R
+Figures are from `signoff run signoff/liaison_ref.toml` on commit 92f05ca, with the core and the
+amplifier extracted from their layouts and the start-up, power-down and supervisor cells as
+schematics with estimated wire loads, unless a single `signoff sim` run on commit ed15dc6, the
+recorded crossings run (doc/crossings.md, `make crossings`) or the supply-dip sweep (doc/brownout.md,
+`make brownout`) is named. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R
 and C, 1.98 V, 125 °C).
 
 .. list-table::
@@ -44,7 +45,7 @@ and C, 1.98 V, 125 °C).
      - Power-down ties x and vg to vdd. Because x and vg sit at different V_SG in operation, the
        start-up also pulls x up during the kick so that Cc takes its charge early
        (doc/failures/wake-cc-charge.rst).
-     - wake row at every corner: 4.3 to 6.7 µs. The wake bench at ss with low R and C, 1.4 V,
+     - wake row at every corner: 5.7 to 8.1 µs, the hold included. The wake bench at ss with low R and C, 1.4 V,
        −40 °C is in doc/crossings.md.
    * - DR4
      - serious
@@ -52,20 +53,20 @@ and C, 1.98 V, 125 °C).
      - As DR3. The release level is sized at ff, 125 °C and checked at ss, −40 °C, at 1.4 and 1.98 V.
      - The start-up now lets go on a copy of the core current times a resistor of the core's
        kind (DR13 to DR15 and doc/failures/slow-ramp-release.rst). wake row at the slow corner:
-       6.7 µs. The released s stays below 9 mV at every corner
+       8.1 µs. The released s stays below 9 mV at every corner
        (`signoff sim signoff/liaison_ref.toml gmid --schematic` at tt, slow and fast).
    * - DR5
      - serious
      - From a 10 µs supply ramp at the slow corner, settling ends near 25 µs.
      - Start-up acts from about 1.1 V, and Cc takes its charge in the kick.
-     - wake_ramp row at every corner: 12.5 to 16.2 µs (16.2 µs at slow), and the ramp bench at
+     - wake_ramp row at every corner: 12.6 to 16.4 µs (16.4 µs at slow), and the ramp bench at
        the ten crossings of doc/crossings.md.
    * - DR6
      - serious
      - A slow pd edge can leave the start-up firing into power-down, and a runt pulse can collapse
        V_REF.
      - One Schmitt buffer drives every power-down switch, and an NMOS clamp holds s at vss.
-     - pd_current row from the running state on a 10 µs edge: 0.011 µA at fast. The 1 ms edge
+     - pd_current row from the running state on a 10 µs edge: 0.018 µA at fast. The 1 ms edge
        and the 0.2 µs and 0.05 µs pulses at tt, slow and fast are in doc/crossings.md.
    * - DR7
      - serious
@@ -81,8 +82,9 @@ and C, 1.98 V, 125 °C).
      - R2/R1 = 10 drifts at about 1400 ppm/°C.
      - The characterisation solve gives R2/R1 = 2.67, and simulation refined it to 2.40
        (doc/failures/plan-resistor-values.rst).
-     - tests/test_char.py and the tables in char/tables. With the 10/5 unit of the centred core
-       R2/R1 is 166/32. tc row: 35.6 ppm/°C at tt, 49.1 worst (fast).
+     - tests/test_char.py and the tables in char/tables/first_cut. For the 10/5 unit of the built
+       core the solve gives 191/35 (R2/R1 5.46) against the centred 166/32 (5.19), in
+       char/tables/built. tc row: 35.6 ppm/°C at tt, 49.1 worst (fast).
    * - DR9
      - minor
      - A pd pulse under 0.6 µs leaves na above the release level.
@@ -100,7 +102,7 @@ and C, 1.98 V, 125 °C).
        settling ends near 25 µs, and a faster loop loses phase margin.
      - The start-up charges Cc during the kick, and it now lets go at 40 to 70 % of the settled
        current at every corner (DR4).
-     - wake_ramp row at the slow corner: 16.2 µs.
+     - wake_ramp row at the slow corner: 16.4 µs.
    * - DR12
      - serious
      - The sink's gate on na closes a positive loop through MPA and M5 whose gain is the mirror's
@@ -129,8 +131,8 @@ and C, 1.98 V, 125 °C).
      - None kept. Hysteresis on the sense (an nfet_01v8_lvt 10/1 switched in by sb) cut the kicks
        but raised the wake overshoot at tt from 1.6 to 11.7 mV in a scratch run, so it was not built
        in. The overshoot rows hold the effect of the kicks at 25 mV.
-     - wake_overshoot, ramp_overshoot and startup_overshoot rows at every corner (4.6 mV worst, the
-       10 µs ramp at tt), and the wake and ramp benches at the crossings in doc/crossings.md.
+     - wake_overshoot, ramp_overshoot and startup_overshoot rows at every corner (11.6 mV worst, the
+       1 ms ramp at fast), and the wake and ramp benches at the crossings in doc/crossings.md.
    * - DR15
      - minor
      - The change adds 0.83 µA at tt (1.38 µA at ff, low R and C, −40 °C, 1.98 V), while the plan
@@ -139,7 +141,7 @@ and C, 1.98 V, 125 °C).
      - The comments now give 50 to 350 nA. The budget becomes 0.3 µA of sense copy, 0.17 µA of
        pull-up and 0.35 µA of keep-alive at tt. The stacks were not lengthened, because a weaker
        pull-up lowers the release level at hot corners.
-     - supply_current row: 13.68 µA at tt against 16 µA.
+     - supply_current row: 14.08 µA at tt against 16 µA, the supervisor's 0.40 µA included.
    * - DR16
      - fatal
      - B1: a supervisor threshold of one nfet_01v8_lvt V_GS and one pfet_01v8_lvt V_SG moves about
