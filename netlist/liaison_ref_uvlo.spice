@@ -1,7 +1,7 @@
 * liaison_ref_uvlo: supply supervisor, uv high while vdd is below its threshold
 .subckt liaison_ref_uvlo vdd vss pde uv
 
-* Bias, a stack like the start-up's pull-up into an nfet_01v8_lvt diode: 20 to 60 nA near the
+* Bias, a stack like the start-up's pull-up into an nfet_01v8_lvt diode: 10 to 50 nA near the
 * threshold. It is strongest at ff and cold, which sets the highest threshold. The pfet_01v8
 * on top cuts it in power-down, so no lvt device is left between the rails.
 XMBS b1 pde vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -22,7 +22,7 @@ XMP1 p1 vss p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps
 XMP2 d vss p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS d b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Hysteresis, 0.7 more of a copy of the bias while uv is high: 64 to 99 mV
+* Hysteresis, 0.7 more of a copy of the bias while uv is high: 75 to 110 mV
 XMHS d uv h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMH h b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=4 ad=0.2 as=0.2 pd=2.18 ps=2.18
 

@@ -39,9 +39,9 @@ x and Cc's far plate z to vdd, and clears vref, na, s and c.
 
 The supply supervisor (uvlo) asserts uv while vdd is below its threshold, 1.00 V at tt. Its sense
 device is one pfet_01v8 with the whole supply as V_SG, against a copy of a long pfet_01v8_lvt stack's
-current, so the threshold moves only about 0.33 V over process and −40 to 125 °C, and it has 64 to
+current, so the threshold moves only about 0.33 V over process and −40 to 125 °C, and it has 76 to
 106 mV of hysteresis. The power-down cell restores pd to the rails, joins it with uv, and holds the
-join for 1.1 to 1.9 µs after both are low before its Schmitt buffer releases the switches. So a
+join for 1.1 to 2.0 µs after both are low before its Schmitt buffer releases the switches. So a
 supply dip that the supervisor sees, and a pd pulse of any width, end in a whole power-down cycle and
 an ordinary wake-up. We chose a supervisor over a start-up that cannot leave vg low, because the
 top of the dip band that overshoots stays between 0.75 and 0.95 V at every corner and crossing
