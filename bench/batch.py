@@ -144,8 +144,7 @@ def run_all(config, cases, base, workers=WORKERS):
                    for (bench, corner, at), folder in zip(cases, folders)]
         runs = []
         for future in futures:
-            found = future.result()
-            for run in [found] if isinstance(found, Run) else found:
+            for run in future.result():
                 runs.append(run)
                 print(f"{run.bench} {run.corner}{' ' + run.at if run.at else ''}: " + (f"FAILED {run.fault}" if run.fault else shown(run.figures)), flush=True)
     return runs

@@ -87,7 +87,7 @@ def test_at_most_three_runs_at_once(monkeypatch):
         time.sleep(0.05)
         with lock:
             running[0] -= 1
-        return batch.Run(bench, corner, folder, {"vref_mv": 500.0})
+        return [batch.Run(bench, corner, folder, {"vref_mv": 500.0})]
 
     monkeypatch.setattr(batch, "simulate", simulate)
     cases = [(bench, corner) for bench in ("op", "wake") for corner in ("tt", "slow", "fast", "sf_low_cold")]
