@@ -1,5 +1,5 @@
 * liaison_ref bench conditions: supply, pd drive, load and core conduction bounds
-* The deck instantiates the macro (xref vdd 0 pd vref liaison_ref, or the split one in
+* The deck instantiates the macro (xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref, or the split one in
 * the loop bench), because ngspice-45 loses the kit's parameters in any deck with .if.
 * vdd is never set here, since a default in this file would override the one in
 * signoff's header. The parameters below are defaults. A deck sets its own after the
@@ -14,9 +14,11 @@
 *   pd_low                        pd drive while released
 *   pd_assert, pd_assert_edge     start and length of pd's rising edge
 *   pd_release, pd_release_edge   start and length of its falling edge
+*   trim_code                     trim[3:0] as a number, 8 (1000) for every row of the specification
 .param t_rise=10u vdd_ac=0 supply_start=0
 .param dip_start=1 dip_edge=1u dip=0 dip_hold=1u
 .param pd_high=0 pd_low=0 pd_assert=1 pd_assert_edge=1n pd_release=2 pd_release_edge=1n
+.param trim_code=8
 
 * core conduction bounds, enabled
 .csparam idd_min=3u idd_max=40u vref_min=0.3
@@ -32,6 +34,12 @@ vdd vdd 0 dc {vdd} ac {vdd_ac}
 * pd through the driver's source impedance, never asserted by default (1 s is past every run)
 vpd pd_drive 0 pwl(0 {pd_low} {pd_assert} {pd_low} {pd_assert + pd_assert_edge} {pd_high} {pd_release} {pd_high} {pd_release + pd_release_edge} {pd_low})
 rpd pd_drive pd 2k
+
+* trim[3:0], each bit tied to vdd or vss as an integrator ties it
+etrim3 trim3 0 vdd 0 {floor(trim_code/8) - 2*floor(trim_code/16)}
+etrim2 trim2 0 vdd 0 {floor(trim_code/4) - 2*floor(trim_code/8)}
+etrim1 trim1 0 vdd 0 {floor(trim_code/2) - 2*floor(trim_code/4)}
+etrim0 trim0 0 vdd 0 {trim_code - 2*floor(trim_code/2)}
 
 * load
 xcap vref 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85

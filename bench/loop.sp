@@ -1,7 +1,7 @@
 * liaison_ref phase margin, gate line broken between the amplifier and the core
 
 .include ../netlist/liaison_ref.spice
-xref vdd 0 pd vref vg_amp vg_core liaison_ref_split
+xref vdd 0 pd vref trim3 trim2 trim1 trim0 vg_amp vg_core liaison_ref_split
 .include conditions.inc
 
 .param vdd=1.8

@@ -234,7 +234,7 @@ def write_netlist(folder):
 def sensitivity_deck(devices):
     lines = ["* liaison_ref mismatch sensitivities at tt, threshold and string offsets", ngspice.corner_header("tt"),
              ".include liaison_ref.spice", f".include {ROOT / 'bench' / 'conditions.inc'}", ".param vdd=1.8",
-             "xref vdd 0 pd vref liaison_ref", ".control", "set num_threads=1", "set wr_singlescale", "op"]
+             "xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref", ".control", "set num_threads=1", "set wr_singlescale", "op"]
 
     # one segment of each string, head and body
     lines.append('echo "string body head" > resistors.txt')

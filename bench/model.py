@@ -189,7 +189,7 @@ def top_level():
 
 def model_macro():
     """The model in the macro's place, with the macro's ports."""
-    return "\n".join([".include liaison_ref_card.spice", ".subckt liaison_ref vdd vss pd vref",
+    return "\n".join([".include liaison_ref_card.spice", ".subckt liaison_ref vdd vss pd vref trim3 trim2 trim1 trim0",
                       f"nmodel vdd vss pd vref {MODEL_NAME}", ".ends liaison_ref"])
 
 
@@ -199,7 +199,7 @@ def deck(title, parameters, control, transistors=True):
     parts = [f"* liaison_ref model bench: {title}", f".include {header}"]
     parts += [f".include {netlist}", top_level()] if transistors else [model_macro()]
     parts += [OPTIONS, f".include {CONDITIONS}", *(f".param {name}={value}" for name, value in parameters.items()),
-              "xref vdd 0 pd vref liaison_ref",
+              "xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end"]
     return "\n".join(parts) + "\n"
 

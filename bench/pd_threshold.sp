@@ -1,7 +1,7 @@
 * liaison_ref pd input thresholds, a slow triangle on pd
 
 .include ../netlist/liaison_ref.spice
-xref vdd 0 pd vref liaison_ref
+xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref
 .include conditions.inc
 
 .param vdd=1.8

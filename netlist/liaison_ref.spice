@@ -6,8 +6,8 @@
 .include liaison_ref_pd.spice
 .include liaison_ref_uvlo.spice
 
-.subckt liaison_ref_split vdd vss pd vref vg_amp vg_core
-Xcore vdd vss vg_core na nb vref liaison_ref_core
+.subckt liaison_ref_split vdd vss pd vref trim3 trim2 trim1 trim0 vg_amp vg_core
+Xcore vdd vss vg_core na nb vref trim3 trim2 trim1 trim0 liaison_ref_core
 Xamp vdd vss na nb vg_amp x k z liaison_ref_amp
 Xstartup vdd vss vg_core x s pdh k liaison_ref_startup
 Xuvlo vdd vss pde uv liaison_ref_uvlo
@@ -27,6 +27,6 @@ CWUV uv vss 5f
 CWPDE pde vss 5f
 .ends liaison_ref_split
 
-.subckt liaison_ref vdd vss pd vref
-Xsplit vdd vss pd vref vg vg liaison_ref_split
+.subckt liaison_ref vdd vss pd vref trim3 trim2 trim1 trim0
+Xsplit vdd vss pd vref trim3 trim2 trim1 trim0 vg vg liaison_ref_split
 .ends liaison_ref
