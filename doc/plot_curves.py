@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot V_REF against temperature, supply rejection and the wake-up at tt, slow and fast from signoff sim runs; writes PNGs to doc/."""
+"""Plot V_REF against temperature, supply rejection and the wake-up at tt, slow and fast, and V_REF at three trim codes at tt, from signoff sim runs; writes PNGs to doc/."""
 
 import os
 import re
@@ -23,11 +23,15 @@ CELLS = ["liaison_ref_core", "liaison_ref_amp", "liaison_ref_startup", "liaison_
 FOLDER = ROOT / "build" / "plots"
 
 # benches and their extra arguments; the temperature curves are all taken at 1.8 V, as the model's are
-BENCHES = {"tc": ["--at", "vdd=1.8"], "psrr_curve": [], "wake": [], "model": []}
+BENCHES = {"tc": ["--at", "vdd=1.8"], "psrr_curve": [], "wake": [], "model": [], "trim": []}
+
+# the trim bench runs at tt alone, and three of its codes are drawn
+BENCH_CORNERS = {"trim": ["tt"]}
+TRIM_CODES = [0, 8, 15]
 
 # each run's files, relative to its spec/BENCH/POINT folder
 FILES = {"tc": ["tc.txt"], "psrr_curve": ["psrr_curve.txt"], "wake": ["wake.txt", "marks.txt"],
-         "model": ["vref_transistors.txt", "vref_model.txt"]}
+         "model": ["vref_transistors.txt", "vref_model.txt"], "trim": [f"vref_{code}.txt" for code in TRIM_CODES]}
 
 SIZE, DPI = (8, 5), 100
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -151,8 +155,22 @@ def wake_plot(runs):
     save(figure, axes, "wake.png")
 
 
+def trim_plot(runs):
+    figure, axes = new_axes()
+    run = runs[("trim", "tt")]
+    if not run.fault:
+        for code, style in zip(TRIM_CODES, ["--", "-", ":"]):
+            temperature, vref = ngspice.read_columns(run.files[f"vref_{code}.txt"], 2)
+            axes.plot(temperature, [1e3 * value for value in vref], color=COLOURS["tt"], linestyle=style,
+                      label=f"code {code} (trim[3:0] = {code:04b})")
+    axes.set_title(f"V_REF at 1.8 V at three trim codes, tt\ntrim bench ({netlists([run])})", fontsize=10)
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel("V_REF (mV)")
+    save(figure, axes, "vref_trim.png")
+
+
 def main():
-    cases = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    cases = [(bench, corner) for bench in BENCHES for corner in BENCH_CORNERS.get(bench, CORNERS)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {(run.bench, run.corner): run for run in pool.map(lambda case: simulate(*case), cases)}
     for (bench, corner), run in runs.items():
@@ -161,6 +179,7 @@ def main():
     temperature_plot(runs)
     rejection_plot(runs)
     wake_plot(runs)
+    trim_plot(runs)
 
     failed = [run for run in runs.values() if run.fault]
     for run in failed:
