@@ -44,6 +44,19 @@ RES_TRACK = 0.5
 RES_WIRE = 0.29
 RES_GAP = 0.3
 
+# trim taps leave the array in met2 between two columns and run to the switches in met3 lanes
+LANE = 0.7
+LANE_WIRE = 0.3
+ESCAPE_WIRE = 0.2
+
+# Each trim switch is drawn as SWITCH_FINGERS fingers in one diffusion, and LVS adds them up to
+# the schematic's single device. Contacts 0.5 long give the met1 columns their spacing at the
+# 0.15 gates, and the inverters' drain met1 its spacing past the gate pad.
+SWITCH_FINGERS = 4
+SWITCH_SD = 0.5
+INVERTER_SD = 0.5
+MARGIN = 1.2
+
 SPINES = ["vss", "na", "n8", "nb", "vref", "vg", "vdd"]
 SPINE_PITCH = 1.0
 SPINE_WIDTH = 0.5
@@ -64,6 +77,7 @@ def box(layer, x0, y0, x1, y1):
 
 
 def centred(layer, x, y, width, height):
+    x, y = snap(x), snap(y)
     box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
@@ -106,15 +120,15 @@ def to_spine(net, x, y, layer="met2", width=WIRE):
 
 # MOS islands
 
-def mos(x, y, w, l, drain_right, tie=None):
+def mos(x, y, w, l, drain_right, tie=None, sd=SD):
     """One gate on its own diffusion, lower left corner of the diffusion at (x, y).
 
     tie is "drain" or "source" to strap the gate to that side in li.
     Returns the x of the source and drain contact columns and the gate pad centre.
     """
-    box("diff", x, y, x + 2 * SD + l, y + w)
-    box("poly", x + SD, y - GATE_BOTTOM, x + SD + l, y + w + GATE_TOP)
-    columns = [x + SD / 2, x + SD + l + SD / 2]
+    box("diff", x, y, x + 2 * sd + l, y + w)
+    box("poly", x + sd, y - GATE_BOTTOM, x + sd + l, y + w + GATE_TOP)
+    columns = [x + sd / 2, x + sd + l + sd / 2]
     for column in columns:
         rows = cuts_along(y + 0.04, y + w - 0.04, 0.17, 0.36)
         for row in rows:
@@ -124,7 +138,7 @@ def mos(x, y, w, l, drain_right, tie=None):
         box("met1", column - WIRE / 2, y, column + WIRE / 2, y + w)
 
     pad_y = y + w + 0.385
-    gate_cuts = cuts_along(x + SD + 0.05, x + SD + l - 0.05, 0.17, 0.34)
+    gate_cuts = cuts_along(x + sd + 0.05, x + sd + l - 0.05, 0.17, 0.34)
     for cut in gate_cuts:
         centred("licon", cut, pad_y, 0.17, 0.17)
     box("li", gate_cuts[0] - 0.165, pad_y - 0.085, gate_cuts[-1] + 0.165, pad_y + 0.085)
@@ -135,7 +149,7 @@ def mos(x, y, w, l, drain_right, tie=None):
         strap = drain if tie == "drain" else source
         box("li", strap - 0.085, y + w - 0.3, strap + 0.085, pad_y + 0.085)
         box("li", min(strap, gate_cuts[0]) - 0.085, pad_y - 0.085, max(strap, gate_cuts[-1]) + 0.085, pad_y + 0.085)
-    return source, drain, (x + SD + l / 2, pad_y)
+    return source, drain, (x + sd + l / 2, pad_y)
 
 
 def ring(x0, y0, x1, y1, implant):
@@ -168,9 +182,16 @@ def spread(counts, total_positions):
 
 
 def resistor_array(x0, y0):
-    """Draw R1, R2 and R3 as one array of interleaved res_high_po segments and return its top edge."""
-    strings = {"R1": core.R1_UNITS, "R2": core.R2_UNITS, "R3": core.R3_UNITS}
-    ends = {"R1": ("nb", "n8"), "R2": ("nb", "vss"), "R3": ("vref", "vss")}
+    """Draw R1, R2 and R3 as one array of interleaved res_high_po segments.
+
+    Returns the array's top edge, the trim taps as points on their jumpers with a via up to met2,
+    and the x of the vss line at the array's right edge.
+    """
+    strings = {"R1": core.R1_UNITS, "R2": core.R2_FIXED + sum(core.TRIM_GROUPS), "R3": core.R3_UNITS}
+    # R2 starts at vss with its trim groups, bit 0 first, so that the taps fall in the top row
+    ends = {"R1": ("nb", "n8"), "R2": ("vss", "nb"), "R3": ("vref", "vss")}
+    tap_after = {sum(core.TRIM_GROUPS[:bit + 1]): f"t{bit + 1}" for bit in range(len(core.TRIM_GROUPS))}
+    taps = {}
     track_of = {"R1": 0, "R2": 1, "R3": 2, None: 3}
     inner = math.ceil(sum(strings.values()) / RES_ROWS)
     columns = inner + 2
@@ -241,14 +262,21 @@ def resistor_array(x0, y0):
         head(row, column, "top", name)
         to_spine(start, centre(column), track_y(row, "top", name), "met1", RES_WIRE)
         entry = "top"
-        for (row, column), (next_row, next_column) in zip(chain, chain[1:]):
+        for count, ((row, column), (next_row, next_column)) in enumerate(zip(chain, chain[1:]), 1):
             exit_side = "bottom" if entry == "top" else "top"
             head(row, column, exit_side, name)
+            tap = tap_after.get(count) if name == "R2" else None
             if next_row == row:
                 hwire("met1", centre(column), centre(next_column), track_y(row, exit_side, name), RES_WIRE)
                 head(next_row, next_column, exit_side, name)
                 entry = exit_side
+                if tap:
+                    # between this column and the next, where the met2 can leave between the bodies
+                    x = centre(column) + math.copysign(COLUMN / 2, next_column - column)
+                    taps[tap] = (x, track_y(row, exit_side, name))
+                    via(*taps[tap], "met1", "met2")
             else:
+                assert not tap, f"{tap} falls between two rows of the array"
                 edge = "right" if row % 2 == 0 else "left"
                 x = edge_x(edge, index)
                 upper, lower = track_y(row, exit_side, name), track_y(next_row, "top", name)
@@ -279,13 +307,16 @@ def resistor_array(x0, y0):
             via(vss_right, y, "met1", "met2")
     vwire("met2", vss_right, y0 - 0.6, track_y(0, "top", None))
     to_spine("vss", vss_right, y0 - 0.6)
-    return top
+    # each tap climbs to the lanes over the array in its own gap between columns
+    assert set(taps) == set(tap_after.values())
+    assert len({x for x, _ in taps.values()}) == len(taps), "two trim taps share a gap"
+    return top, taps, vss_right
 
 
 # groups
 
 def sink_group(x0, y0):
-    """Draw M5 between the M8 units in one row inside a p-tap ring and return the ring's top."""
+    """Draw M5 between the M8 units in one row inside a p-tap ring and return the ring's right and top."""
     units = ["dummy"] + ["M8"] * (core.M8_UNITS // 2) + ["M5"] + ["M8"] * (core.M8_UNITS - core.M8_UNITS // 2) + ["dummy"]
     middle = units.index("M5")
     tracks = ["vss", "n8", "na"]
@@ -313,6 +344,150 @@ def sink_group(x0, y0):
         hwire("met2", x0, right, y)
         to_spine(net, x0, y)
     via(x0, track_y["vss"], "li", "met2")
+    return right + 1.2, top
+
+
+def switch_order(bits, fingers):
+    """Nodes along the switches' diffusion and the bit of each gate between them.
+
+    Every finger runs from t<bits> down to vss, and every other one is mirrored, so that
+    neighbouring fingers share their end node.
+    """
+    if bits < 1 or fingers < 1:
+        raise ValueError(f"no switches for {bits} bits in {fingers} fingers")
+    nodes = [f"t{level}" if level else "vss" for level in range(bits, -1, -1)]
+    order = list(nodes)
+    for finger in range(1, fingers):
+        order += (nodes[::-1] if finger % 2 else nodes)[1:]
+    levels = [bits - nodes.index(net) for net in order]
+    return order, [min(pair) for pair in zip(levels, levels[1:])]
+
+
+def switch_strip(x, y, width):
+    """Draw the trim switches as one diffusion, t4 g3 t3 ... g0 vss g0 t1 ... for every finger.
+
+    Returns the contact columns by net, the gate pads by bit, the pads' height and the right edge.
+    """
+    bits = len(core.TRIM_GROUPS)
+    order, gate_bits = switch_order(bits, SWITCH_FINGERS)
+    length = core.SWITCH_L
+    pitch = SWITCH_SD + length
+    right = x + len(order) * SWITCH_SD + (len(order) - 1) * length
+    box("diff", x, y, right, y + width)
+    box("nsdm", x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+
+    columns = {}
+    for index, net in enumerate(order):
+        column = x + index * pitch + SWITCH_SD / 2
+        rows = cuts_along(y + 0.04, y + width - 0.04, 0.17, 0.36)
+        for row in rows:
+            centred("licon", column, row, 0.17, 0.17)
+            centred("mcon", column, row, 0.17, 0.17)
+        box("li", column - 0.085, rows[0] - 0.165, column + 0.085, rows[-1] + 0.165)
+        columns.setdefault(net, []).append(column)
+
+    pad_y = y + width + 0.385
+    gates = {bit: [] for bit in range(bits)}
+    for index in range(len(order) - 1):
+        gate = x + SWITCH_SD + index * pitch + length / 2
+        box("poly", gate - length / 2, y - GATE_BOTTOM, gate + length / 2, y + width + GATE_TOP)
+        # the gate is narrower than its contact: widen the poly clear of the diffusion
+        box("poly", gate - 0.165, y + width + 0.2, gate + 0.165, y + width + GATE_TOP)
+        centred("licon", gate, pad_y, 0.17, 0.17)
+        centred("li", gate, pad_y, 0.33, 0.17)
+        via(gate, pad_y, "li", "met1")
+        gates[gate_bits[index]].append(gate)
+    first, last = x + SWITCH_SD + length / 2, right - SWITCH_SD - length / 2
+    box("npc", first - 0.185, pad_y - 0.185, last + 0.185, pad_y + 0.185)
+    return columns, gates, pad_y, right
+
+
+def trim(x0, y0, array_top, taps, vss_x):
+    """Draw the trim switches and bit inverters beside the sink group, and return the block's top.
+
+    The switches and the inverters' NMOS share a p-tap ring and the PMOS sit in an n-well to the
+    right. The taps come in from the array in met3 lanes under the block, and each trim input
+    leaves on met3 at the right.
+    """
+    bits = len(core.TRIM_GROUPS)
+    finger = core.SWITCH_W / SWITCH_FINGERS
+    bottom = y0 + MARGIN
+    columns, gates, pad_y, strip_right = switch_strip(x0 + MARGIN, bottom, finger)
+
+    # gate tracks over the switches: trimb, then trim
+    base = pad_y + TRACK
+    trimb_y = [base + bit * TRACK for bit in range(bits)]
+    trim_y = [base + (bits + bit) * TRACK for bit in range(bits)]
+    trimb_x = {bit: list(gates[bit]) for bit in range(bits)}
+    trim_x = {bit: [] for bit in range(bits)}
+    for bit, pads in gates.items():
+        for gate in pads:
+            vwire("met1", gate, pad_y, trimb_y[bit], 0.29)
+            via(gate, trimb_y[bit], "met1", "met2")
+
+    # bit inverters, NMOS then PMOS, each source strapped in li to its ring
+    width = 2 * INVERTER_SD + core.INVERTER_L
+
+    def inverters(x, ring_y, implant):
+        start = x
+        for bit in range(bits):
+            source, drain, (gate, gate_y) = mos(x, bottom, core.INVERTER_W, core.INVERTER_L, True, sd=INVERTER_SD)
+            box("li", source - 0.085, ring_y, source + 0.085, bottom + core.INVERTER_W / 2)
+            vwire("met1", drain, bottom + core.INVERTER_W, trimb_y[bit])
+            via(drain, trimb_y[bit], "met1", "met2")
+            via(gate, gate_y, "li", "met1")
+            vwire("met1", gate, gate_y, trim_y[bit], 0.29)
+            via(gate, trim_y[bit], "met1", "met2")
+            trimb_x[bit].append(drain)
+            trim_x[bit].append(gate)
+            x += width + ISLAND_GAP
+        box(implant, start - 0.125, bottom - 0.125, x - ISLAND_GAP + 0.125, bottom + core.INVERTER_W + 0.125)
+        return x - ISLAND_GAP
+
+    top = trim_y[-1] + 1.0
+    p_right = inverters(strip_right + ISLAND_GAP, y0, "nsdm") + MARGIN
+    ring(x0, y0, p_right, top, "psdm")
+    n_left = p_right + 2.0
+    n_right = inverters(n_left + MARGIN, y0, "psdm") + MARGIN
+    ring(n_left, y0, n_right, top, "nsdm")
+    box("nwell", n_left - 0.5, y0 - 0.5, n_right + 0.5, top + 0.5)
+
+    for bit in range(bits):
+        hwire("met2", min(trimb_x[bit]), max(trimb_x[bit]), trimb_y[bit])
+        # inputs on met3 at the right, every other one set back so that the pads keep their spacing
+        port = n_right + 1.0 + (bit % 2) * 1.5
+        hwire("met2", min(trim_x[bit]), port, trim_y[bit])
+        via(port, trim_y[bit], "met2", "met3")
+        hwire("met3", port, port + 0.5, trim_y[bit], 0.4)
+        cell.add(gdstk.Label(f"trim{bit}", (snap(port), snap(trim_y[bit])), layer=70, texttype=5))
+
+    # supply: vdd from its spine across the sink group, vss down to the array's right-hand line
+    supply_y = bottom + finger / 2
+    to_spine("vdd", n_left, supply_y)
+    via(n_left, supply_y, "li", "met2")
+
+    # lanes from the taps and the switches' vss, lowest first
+    lanes = ["vss"] + [f"t{bit + 1}" for bit in range(bits)]
+    lane_y = {net: array_top + 0.5 + index * LANE for index, net in enumerate(lanes)}
+    assert lane_y[lanes[-1]] < y0 + MARGIN / 2, "the lanes reach the sink group's tracks"
+    reach = {net: [] for net in lanes}
+    for net, (x, y) in taps.items():
+        assert x < x0 + MARGIN, f"{net} leaves the array under the switches"
+        vwire("met2", x, y, lane_y[net], ESCAPE_WIRE)
+        via(x, lane_y[net], "met2", "met3")
+        reach[net].append(x)
+    for net, xs in columns.items():
+        for x in xs:
+            box("met1", x - WIRE / 2, lane_y[net], x + WIRE / 2, bottom + finger)
+            via(x, lane_y[net], "met1", "met3")
+            if net == "vss":
+                centred("mcon", x, y0, 0.17, 0.17)
+            reach[net].append(x)
+    vwire("met2", vss_x, array_top - 1.0, lane_y["vss"])
+    via(vss_x, lane_y["vss"], "met2", "met3")
+    reach["vss"].append(vss_x)
+    for net, xs in reach.items():
+        hwire("met3", min(xs), max(xs), lane_y[net], LANE_WIRE)
     return top
 
 
@@ -389,10 +564,13 @@ def capacitor(x0, y0):
 
 def main():
     start = len(SPINES) * SPINE_PITCH + 1.0
-    array_top = resistor_array(start, 0.0)
-    sink_top = sink_group(start, array_top + 3.0)
-    mirror_right = mirror_group(start, sink_top + 3.0)
-    capacitor(mirror_right + 4.0, sink_top + 3.5)
+    array_top, taps, vss_x = resistor_array(start, 0.0)
+    sink_right, sink_top = sink_group(start, array_top + 3.0)
+    trim_left = max(sink_right + 2.0, max(x for x, _ in taps.values()) + 1.0 - MARGIN)
+    trim_top = trim(trim_left, array_top + 3.0, array_top, taps, vss_x)
+    row_top = max(sink_top, trim_top)
+    mirror_right = mirror_group(start, row_top + 3.0)
+    capacitor(mirror_right + 4.0, row_top + 3.5)
 
     for net, reach in spine_reach.items():
         vwire("met3", spine_x(net), min(reach), max(reach), SPINE_WIDTH)
