@@ -34,6 +34,21 @@ PSRR_FREQUENCY = 1e4
 RELEASE = 100e-6
 SETTLED_STOP, WAKE_STOP = 300e-6, 160e-6
 
+# Trim codes besides the conditions' own. Codes 4 and 12 (158 and 174 segments of R2) lie on
+# either side of code 8 (166), so the slopes per e-fold of current are taken across the code
+# that the card is fitted at. Codes 0 and 15 (150 and 180) lie beyond that span and are left
+# out of the fit, so their check extrapolates.
+SLOPE_CODES = (4, 12)
+CHECK_CODES = (0, 15)
+
+# the model's own counts (model/liaison_ref.va), bit 0 first in TRIM_GROUPS
+R1_UNITS = 32
+R2_FIXED = 150
+TRIM_GROUPS = (2, 4, 8, 16)
+
+# A slope code must move the current level by more than this at every temperature.
+LEAST_LEVEL = 1e-3
+
 # OSDI instance and model name; the module name is the model type
 MODEL_TYPE = "liaison_ref_model"
 MODEL_NAME = "refmod"
@@ -43,8 +58,11 @@ NODE_B = "v(xref.xsplit.nb)"
 NODE_M8 = "v(xref.xsplit.xcore.n8)"
 
 # The default relative tolerance of 1e-3 leaves about 0.5 mV of noise on V_REF, as much as
-# the error that is judged, so every deck converges a hundred times tighter.
-OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15"
+# the error that is judged, so every deck converges a hundred times tighter. At that tolerance
+# a DC sweep point can need more than the default 50 Newton steps (itl2). A point that runs out
+# falls back to gmin stepping and the transient operating point, which put three points of the
+# line sweep at fast 0.4 mV off the curve.
+OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15 itl2=500"
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|unknown model type|"
                      r"could not find a valid modelname|unknown parameter|unable to open", re.I)
@@ -167,11 +185,80 @@ def time_constant(wake, settled, band=measure.BAND):
     return wake / math.log(abs(settled) / band)
 
 
-def model_card(vgs5, dvgs, k_dd, f_pole, f_cross, tau_wake):
+# Trim
+
+def conditions_code(path=CONDITIONS):
+    """The trim code that the shared conditions set by default, the code of every run that sets none."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\S+)\s*$", path.read_text(), re.M | re.I)
+    if len(found) != 1 or not found[0].isdigit():
+        raise ModelError(f"{path}: expected one line .param trim_code=N, found {found or 'none'}")
+    code = int(found[0])
+    r2_segments(code)
+    return code
+
+
+def r2_segments(code):
+    """R2 in segments at a trim code: the fixed part and every group whose bit is high."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** len(TRIM_GROUPS):
+        raise ModelError(f"trim code {code!r} is not a whole number from 0 to {2 ** len(TRIM_GROUPS) - 1}")
+    return R2_FIXED + sum(units for bit, units in enumerate(TRIM_GROUPS) if code >> bit & 1)
+
+
+def core_current(nb, n8, code):
+    """Core current times one segment, V_GS5/R2 + dV_GS/R1, from the core's nodes at a trim code."""
+    nb, n8 = np.asarray(nb, dtype=float), np.asarray(n8, dtype=float)
+    current = nb / r2_segments(code) + (nb - n8) / R1_UNITS
+    if np.any(current <= 0):
+        raise ModelError(f"the core current at trim code {code} is not positive")
+    return current
+
+
+def fit_efold(temperature, level, change, centre=T_CENTRE):
+    """Coefficients s0, s1 of change = (s0 + s1 (T - centre)) level, by least squares."""
+    temperature, level, change = (np.asarray(values, dtype=float) for values in (temperature, level, change))
+    if not temperature.shape == level.shape == change.shape or temperature.size < 3:
+        raise ModelError("the slope fit needs three or more points of temperature, level and change")
+    if np.min(np.abs(level)) < LEAST_LEVEL:
+        raise ModelError(f"the current level moves by less than {LEAST_LEVEL:g} somewhere, too little for a slope")
+    columns = np.column_stack([level, level * (temperature - centre)])
+    return list(np.linalg.lstsq(columns, change, rcond=None)[0])
+
+
+def fit_slopes(curves, centre, codes=SLOPE_CODES):
+    """Slopes of V_GS5 and dV_GS per e-fold of the core current, from the runs at codes against the centre code."""
+    missing = [code for code in codes if code not in curves["codes"]]
+    if not codes or missing:
+        raise ModelError(f"no temperature run at trim code {' '.join(map(str, missing)) or 'any'} for the slopes")
+    current = core_current(curves["nb"], curves["n8"], centre)
+    levels, changes_vgs5, changes_dvgs = [], [], []
+    for code in codes:
+        run = curves["codes"][code]
+        levels.append(np.log(core_current(run["nb"], run["n8"], code) / current))
+        changes_vgs5.append(run["nb"] - curves["nb"])
+        changes_dvgs.append((run["nb"] - run["n8"]) - (curves["nb"] - curves["n8"]))
+    temperature, level = np.tile(curves["temperature"], len(codes)), np.concatenate(levels)
+    return (fit_efold(temperature, level, np.concatenate(changes_vgs5)),
+            fit_efold(temperature, level, np.concatenate(changes_dvgs)))
+
+
+def trim_error(transistors, model, codes=CHECK_CODES):
+    """The largest |model - transistors| in V_REF over the temperature runs at the checked codes."""
+    missing = [code for code in codes if code not in transistors["codes"] or code not in model["codes"]]
+    if not codes or missing:
+        raise ModelError(f"no temperature run at trim code {' '.join(map(str, missing)) or 'any'}")
+    return max(largest_error(model["codes"][code]["vref"], transistors["codes"][code]["vref"])[0] for code in codes)
+
+
+def model_card(vgs5, dvgs, efold_vgs5, efold_dvgs, k_dd, f_pole, f_cross, tau_wake, trim_centre):
     """The .model line: fitted parameters only, so the unit counts stay the model's own."""
-    values = [("t_centre", T_CENTRE), ("vdd_centre", VDD_CENTRE)]
+    values = [("trim_centre", trim_centre), ("t_centre", T_CENTRE), ("vdd_centre", VDD_CENTRE)]
     values += [(f"vgs5_{power}", value) for power, value in enumerate(vgs5)]
     values += [(f"dvgs_{power}", value) for power, value in enumerate(dvgs)]
+    values += [(f"vgs5_efold_{power}", value) for power, value in enumerate(efold_vgs5)]
+    values += [(f"dvgs_efold_{power}", value) for power, value in enumerate(efold_dvgs)]
     values += [("k_dd", k_dd), ("f_pole", f_pole), ("f_cross", f_cross), ("tau_wake", tau_wake)]
     lines = [f"* liaison_ref model card, fitted by bench/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}",
              f".model {MODEL_NAME} {MODEL_TYPE}"]
@@ -190,7 +277,7 @@ def top_level():
 def model_macro():
     """The model in the macro's place, with the macro's ports."""
     return "\n".join([".include liaison_ref_card.spice", ".subckt liaison_ref vdd vss pd vref trim3 trim2 trim1 trim0",
-                      f"nmodel vdd vss pd vref {MODEL_NAME}", ".ends liaison_ref"])
+                      f"nmodel vdd vss pd vref trim3 trim2 trim1 trim0 {MODEL_NAME}", ".ends liaison_ref"])
 
 
 def deck(title, parameters, control, transistors=True):
@@ -221,13 +308,13 @@ def simulate(folder, name, text):
 CONDUCTING = f".include {ROOT / 'bench' / 'conducting.inc'}"
 
 
-def temperature_control(output, transistors):
+def temperature_control(output, transistors, core="core.txt"):
     nodes = f" {NODE_B} {NODE_M8}" if transistors else ""
     lines = [f"save vref vdd#branch{nodes.replace('v(', '').replace(')', '')}",
              f"dc temp {T_FIRST:g} {T_LAST:g} {T_STEP:g}"]
     if transistors:
         lines += ["let reference = v(vref)", "let supply_current = -i(vdd)", CONDUCTING,
-                  f"wrdata core.txt {NODE_B} {NODE_M8}"]
+                  f"wrdata {core} {NODE_B} {NODE_M8}"]
     lines.append(f"wrdata {output} v(vref)")
     return "\n".join(lines)
 
@@ -271,8 +358,20 @@ def wake_control(tag, transistors, supply):
     return "\n".join(lines)
 
 
+def read_temperature(folder, output, core=None):
+    """V_REF of a temperature run, and the core's nodes if core names their file."""
+    run = {}
+    temperature, run["vref"] = read_table(folder / output, ["temp-sweep", "v(vref)"])
+    check_sweep(temperature, T_FIRST, T_LAST, T_STEP, "temperature")
+    if core:
+        temperature, run["nb"], run["n8"] = read_table(folder / core, ["temp-sweep", NODE_B, NODE_M8])
+        check_sweep(temperature, T_FIRST, T_LAST, T_STEP, "temperature")
+    return temperature, run
+
+
 def run_all(folder, transistors, card=None):
-    """The four runs on the transistors or on the model; returns their curves."""
+    """The four runs on the transistors or on the model at the conditions' code, then the temperature
+    runs at the other codes; returns their curves."""
     tag = "transistors" if transistors else "model"
     if card is not None:
         (folder / "liaison_ref_card.spice").write_text(card)
@@ -290,13 +389,17 @@ def run_all(folder, transistors, card=None):
                                             supply_control(f"supply_{tag}.txt", transistors), transistors))
     simulate(folder, f"wake_{tag}", deck("wake-up from power-down", wake,
                                           wake_control(tag, transistors, supply), transistors))
+    codes = SLOPE_CODES + CHECK_CODES if transistors else CHECK_CODES
+    for code in codes:
+        simulate(folder, f"temperature_{tag}_code{code}",
+                 deck(f"V_REF against temperature at 1.8 V, trim code {code}", centre | {"trim_code": str(code)},
+                      temperature_control(f"vref_{tag}_code{code}.txt", transistors, f"core_code{code}.txt"), transistors))
 
     curves = {}
-    curves["temperature"], curves["vref"] = read_table(folder / f"vref_{tag}.txt", ["temp-sweep", "v(vref)"])
-    check_sweep(curves["temperature"], T_FIRST, T_LAST, T_STEP, "temperature")
-    if transistors:
-        temperature, curves["nb"], curves["n8"] = read_table(folder / "core.txt", ["temp-sweep", NODE_B, NODE_M8])
-        check_sweep(temperature, T_FIRST, T_LAST, T_STEP, "temperature")
+    curves["temperature"], run = read_temperature(folder, f"vref_{tag}.txt", "core.txt" if transistors else None)
+    curves |= run
+    curves["codes"] = {code: read_temperature(folder, f"vref_{tag}_code{code}.txt",
+                                              f"core_code{code}.txt" if transistors else None)[1] for code in codes}
     curves["supply"], curves["line"] = read_table(folder / f"line_{tag}.txt", ["v-sweep", "v(vref)"])
     check_sweep(curves["supply"], LINE_FIRST, LINE_LAST, LINE_STEP, "line")
     curves["frequency"], curves["gain"] = read_table(folder / f"supply_{tag}.txt", ["frequency", "supply_gain"])
@@ -315,11 +418,15 @@ def fit(curves):
     temperature = curves["temperature"]
     vgs5 = fit_polynomial(temperature, curves["nb"])
     dvgs = fit_polynomial(temperature, curves["nb"] - curves["n8"])
+
+    centre = conditions_code()
+    efold_vgs5, efold_dvgs = fit_slopes(curves, centre)
+
     k_dd = local_slope(curves["supply"], curves["line"])
     f_pole = supply_pole(curves["frequency"], curves["gain"])
     f_cross = supply_peak(curves["frequency"], curves["gain"])
     tau_wake = time_constant(curves["wake"], curves["settled"])
-    return model_card(vgs5, dvgs, k_dd, f_pole, f_cross, tau_wake)
+    return model_card(vgs5, dvgs, efold_vgs5, efold_dvgs, k_dd, f_pole, f_cross, tau_wake, centre)
 
 
 def compare(transistors, model):
@@ -333,6 +440,7 @@ def compare(transistors, model):
         "line_transistors_mv": line[0], "line_model_mv": line[1], "line_diff_mv": abs(line[1] - line[0]),
         "psrr_transistors_db": psrr[0], "psrr_model_db": psrr[1], "psrr_diff_db": abs(psrr[1] - psrr[0]),
         "wake_transistors_us": wake[0], "wake_model_us": wake[1], "wake_diff_pct": abs(wake[1] - wake[0]) / wake[0] * 100,
+        "trim_err_mv": trim_error(transistors, model) * 1e3,
     }
 
 

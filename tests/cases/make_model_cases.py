@@ -15,6 +15,14 @@ K_DD = 1.7e-4
 POLE = 735.0
 PEAK = 10 ** (5 + 6 / 20)
 
+# made-up slopes per e-fold of the core current, (s0, s1) in (T - 27 C), and the unit counts
+EFOLD_VGS5 = [0.051, 1.5e-4]
+EFOLD_DVGS = [0.012, -4.0e-5]
+R1_UNITS = 32
+R2_FIXED = 150
+TRIM_GROUPS = (2, 4, 8, 16)
+CODES = (0, 4, 12, 15)
+
 RELEASE, TAU = 100e-6, 1e-6
 STEP = 50e-9
 
@@ -28,6 +36,21 @@ def write(path, header, columns):
 
 def polynomial(coefficients, temperature):
     return np.polynomial.polynomial.polyval(temperature - 27, coefficients)
+
+
+def r2_units(code):
+    return R2_FIXED + sum(units for bit, units in enumerate(TRIM_GROUPS) if code >> bit & 1)
+
+
+def trimmed(celsius, code, centre=8):
+    """V_GS5 and dV_GS at a code, where both move with the level ln(I / I_centre) that they set themselves."""
+    vgs5, dvgs = polynomial(VGS5, celsius), polynomial(DVGS, celsius)
+    slope_vgs5, slope_dvgs = polynomial(EFOLD_VGS5, celsius), polynomial(EFOLD_DVGS, celsius)
+    current_centre = vgs5 / r2_units(centre) + dvgs / R1_UNITS
+    level = np.zeros_like(vgs5)
+    for _ in range(50):
+        level = np.log(((vgs5 + slope_vgs5 * level) / r2_units(code) + (dvgs + slope_dvgs * level) / R1_UNITS) / current_centre)
+    return vgs5 + slope_vgs5 * level, dvgs + slope_dvgs * level
 
 
 def supply_gain(frequency):
@@ -48,6 +71,11 @@ def write_all(folder):
           [temperature, nb, nb - polynomial(DVGS, temperature)])
     write(folder / "core_gap.txt", ["temp-sweep", "v(xref.xsplit.nb)", "v(xref.xsplit.xcore.n8)"],
           [np.delete(temperature, 70), np.delete(nb, 70), np.delete(nb - 0.09, 70)])
+
+    for code in CODES:
+        vgs5, dvgs = trimmed(temperature, code)
+        write(folder / f"core_code{code}.txt", ["temp-sweep", "v(xref.xsplit.nb)", "v(xref.xsplit.xcore.n8)"],
+              [temperature, vgs5, vgs5 - dvgs])
 
     frequency = 10 ** (np.arange(0, 121) / 20)
     write(folder / "supply.txt", ["frequency", "supply_gain"], [frequency, supply_gain(frequency)])
