@@ -59,9 +59,9 @@ NODE_M8 = "v(xref.xsplit.xcore.n8)"
 
 # The default relative tolerance of 1e-3 leaves about 0.5 mV of noise on V_REF, as much as
 # the error that is judged, so every deck converges a hundred times tighter. At that tolerance
-# a DC sweep point can need more than the default 50 Newton steps (itl2). A point that runs out
-# falls back to gmin stepping and the transient operating point, which put three points of the
-# line sweep at fast 0.4 mV off the curve.
+# a DC sweep point can need more than the default 50 Newton steps (itl2), and a point that runs
+# out falls back to gmin stepping and the transient operating point, so itl2 is raised to 500.
+# On the extracted core at fast the line sweep reads the same to the last digit either way.
 OPTIONS = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15 itl2=500"
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|unknown model type|"

@@ -4,15 +4,17 @@ Design review findings
 The plan was reviewed before any design work, and a second reading of the plan and the specification
 added two cases (DR11 and DR12). The start-up and second stage were then redesigned, and that change
 was reviewed in the same way (DR13 to DR15). The findings on the plan beyond the specification
-(DR16 to DR21) and on the supply supervisor and its hold (DR22 to DR25), from one more reading, come
-last. Each finding below names the run that covers it.
+(DR16 to DR21), on the supply supervisor and its hold (DR22 to DR25), from one more reading, and on
+the four-bit trim (DR26 and DR27) come last. Each finding below names the run that covers it.
 
 Figures are from `signoff run signoff/liaison_ref.toml` on commit 92f05ca, with the core and the
 amplifier extracted from their layouts and the start-up, power-down and supervisor cells as
 schematics with estimated wire loads, unless a single `signoff sim` run on commit ed15dc6, the
 recorded crossings run (doc/crossings.md, `make crossings`) or the supply-dip sweep (doc/brownout.md,
-`make brownout`) is named. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R
-and C, 1.98 V, 125 °C).
+`make brownout`) is named. DR18, DR19, DR26 and DR27 take theirs from the trim bench (`signoff sim
+signoff/liaison_ref.toml trim --corner C`, datasheet runs D5 and D6) on commit 131925c and the model
+bench (`make cards`, run D7) on 2aecbb6. Corners are tt (1.8 V, 27 °C), slow (ss, high R and C,
+1.4 V, −40 °C) and fast (ff, low R and C, 1.98 V, 125 °C).
 
 .. list-table::
    :header-rows: 1
@@ -164,14 +166,18 @@ and C, 1.98 V, 125 °C).
    * - DR18
      - serious
      - B3: one segment a trim step leaves no range for mismatch at the fast corner.
-     - Not built yet. It belongs to the trim, which comes after the brown-out fix.
-     - Listed under the trim in signoff/pending until the trim is built.
+     - Two segments a step, 6.1 to 7.3 ppm/°C of tilt, with code 8 kept at 166 segments. The range
+       is still short of 3σ at slow and fast (DR26).
+     - trim_best and trim_rule rows at every corner (37.0 ppm/°C worst, fast) and
+       trim_rule_mismatch (34.7 ppm/°C worst of 30 samples at tt).
    * - DR19
      - serious
      - B4: a short trim switch's on-resistance and the current level's effect on ΔV_GS reach the
        model's 1 mV row.
-     - Not built yet, as DR18.
-     - Listed under the trim in signoff/pending until the trim is built.
+     - Switches of 20/0.15 µm, 29 to 69 Ω over the corners, and a model that moves both V_GS5 and
+       ΔV_GS with the core current's level, with slopes fitted at codes 4 and 12 at each corner.
+     - model_trim row at codes 0 and 15, which the fit does not use: 0.620, 0.660 and 0.638 mV at
+       tt, slow and fast; model row at code 8: 0.500 mV worst.
    * - DR20
      - serious
      - B5: the macro's configuration cannot take netlist/liaison_ref.spice's ideal wire loads in
@@ -217,3 +223,28 @@ and C, 1.98 V, 125 °C).
        margin. A minimum power-down width counted from assertion would spare long power-downs, at
        the cost of an edge-triggered timer. It is left for the drawn macro.
      - wake row at every corner, wake_stretch printed.
+   * - DR26
+     - minor
+     - The trim reaches about −52 and +44 ppm/°C of tilt from code 8, not the −64 and +56 of the
+       plan's estimate, since one step moves the tilt by 6.1 to 7.3 ppm/°C. Code 8 leaves −27.1
+       ppm/°C of tilt at slow and +30.0 at fast, so the range beyond a tilt of zero is 16.0 ppm/°C at
+       slow and 24.3 at fast. Mismatch spreads the tilt at code 8 with σ 11.2 ppm/°C at tt and 12.3
+       at slow (30 samples each), so the range covers 3σ on both sides only at tt, 1.3σ at slow and
+       about 2.2σ at fast.
+     - None in the circuit. Code 8 must stay 166 segments, the untrimmed design, and covering 3σ at
+       slow needs a step of at least 9.1 ppm/°C, beyond the 5 to 8 of the plan. A part at the end of
+       the range keeps its excess tilt, and by each corner's code table the trimmed coefficient
+       passes 45 ppm/°C only once that tilt passes about −28 ppm/°C at slow and +21 at fast, 3.5σ and
+       about 4.1σ from code 8's mean tilt (fast taken with tt's σ). At slow 3 of 30 samples end at
+       code 15, the worst at 42.8 ppm/°C. The range is written beside the trim groups in
+       make_core.py.
+     - trim bench at tt, slow and fast, every code printed (range and steps); trim_rule_mismatch (30
+       samples at tt); the trim bench with 30 samples at slow (datasheet, run D6).
+   * - DR27
+     - minor
+     - The rule from 27 and 125 °C corrects the tilt by the curvature of tt, 43.3 ppm/°C, and the
+       curvature grows to about 48 at fast. On the schematic (`--schematic`) it picks code 2 at
+       fast, 40.6 ppm/°C, where the best code gives 36.1.
+     - The datasheet names the rule from −40 and 125 °C as the production rule and gives the other's
+       loss. On the extracted core both rules pick code 3 at fast, 0.6 ppm/°C above the best code 4.
+     - trim bench at every corner: rule_code and rule27_code with the TC each leaves.

@@ -33,11 +33,11 @@ R1_UNITS = 32
 R3_UNITS = 22
 
 # R2 is a fixed 150 segments and a trim of 2, 4, 8 and 16 segments at its vss end, bit 0
-# to bit 3, each group kept in by a high bit. Two segments a step tilt V_REF(T) by 6.3 to
-# 6.7 ppm/C, so the range about code 8 is -52/+44 ppm/C (trim bench, schematic). That
-# holds fast's +31.5 ppm/C with 3 sigma of mismatch (20 ppm/C) beside, and slow's -25.5
-# with 18 ppm/C, since code 8 must stay 166 segments and a third segment a step would
-# pass 8 ppm/C.
+# to bit 3, each group kept in by a high bit. Two segments a step tilt V_REF(T) by 6.1 to
+# 7.3 ppm/C, so the range about code 8 is -52/+44 ppm/C (trim bench, extracted). Past
+# code 8's own tilt (-27 at slow, +30 at fast) that leaves 16 and 24 ppm/C, 1.3 and 2.2
+# sigma of mismatch (tilt sigma 11 to 12 ppm/C), since code 8 must stay 166 segments and
+# a third segment a step would pass 8 ppm/C (design review DR26).
 # The largest group sits next to the fixed part, so that every switch's source stays
 # within 14 segments, about 40 mV, of vss.
 R2_FIXED = 150

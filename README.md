@@ -23,8 +23,8 @@ solved from characterisation tables for the first cut and then centred in simula
   │ V_SG vs  ├─►│ join,    │  │ on vg,   │  │ ─► x     │  │ M5 ×1 M8 ×4 │    5 pF and
   │ lvt      │  │ 1 µs     │  │ sense on │  │ ─► vg    │  │ R1 R2 R3    │    one gate
   │ stack    │◄─┤ hold,    │  │ a copy   │  │ keep-    │  │ (drawn)     │
-  │          │  │ Schmitt, │  │ of I_A   │  │ alive    │  │             │
-  │          │  │ switches │  │          │  │ (drawn)  │  │             │
+  │          │  │ Schmitt, │  │ of I_A   │  │ alive    │  │ R2: 150 +   │
+  │          │  │ switches │  │          │  │ (drawn)  │  │ 2,4,8,16    │◄── trim[3:0]
   └────┬─────┘  └────┬─────┘  └────┬─────┘  └────┬─────┘  └──────┬──────┘
        └─────────────┴─────────────┴──┬──────────┴───────────────┘
                                      vss
@@ -55,15 +55,21 @@ top of the dip band that overshoots stays between 0.75 and 0.95 V at every corne
 | vss | ground | |
 | pd | input | power-down, active high, CMOS levels of vdd |
 | vref | output | about 0.5 V, for 5 pF and one input gate, held at vss in power-down |
+| trim3 to trim0 | input | trim code of R2, binary, trim3 the most significant; CMOS levels of vdd, static. Code 8 (1000) is the untrimmed design, and each step down raises V_REF by about 4 mV and lowers its tilt by about 6.4 ppm/°C at tt |
 
 ## Results
 
 doc/datasheet.md gives every figure as min, typ and max with its source and run, the noise, the
 supply-rejection curve to 10 MHz, the 300-sample mismatch split, the supervisor, the model and its
-cards. The table below follows it. The core and the amplifier are drawn, and every row simulates
-their extractions, with the start-up, power-down and supervisor cells still schematics with estimated
-wire loads ("extracted" below). The figures come from `signoff run` on each configuration in
-signoff/ (`make signoff`) on commit 92f05ca, which CI repeats. Corners are tt (1.8 V, 27 °C), slow
+cards, and the trim's code table and rule. The table below follows it. The core and the amplifier
+are drawn, and every row simulates their extractions, with the start-up, power-down and supervisor
+cells still schematics with estimated wire loads ("extracted" below). The figures come from
+`signoff run` on each configuration in signoff/ (`make signoff`) on commit 92f05ca, before the trim,
+which CI repeats. The trim rows come from the trim bench at each corner (`signoff sim
+signoff/liaison_ref.toml trim --corner C`, with 30 samples at tt for the mismatch row) on commit
+131925c, the model rows from `make cards` on 2aecbb6 and tc_core from the core's own configuration
+on 0886ac9. At code 8 the trim bench reads the temperature coefficient within about 0.1 ppm/°C of
+92f05ca's at every corner. Corners are tt (1.8 V, 27 °C), slow
 (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the
 rows of the models configuration as met "on the schematic", because three of the five cells are
 still schematics.
@@ -92,20 +98,34 @@ still schematics.
 | Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.018 | extracted | met |
 | V_REF after a 1 ms supply ramp (mV) | 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
 | σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 6.63 |  |  | extracted | met |
-| Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.445 | 0.476 | 0.460 | model and extracted | met |
-| Model less transistors, line change (mV) | ≤ 0.5 (project row) | 0.030 | 0.011 | 0.097 | model and extracted | met |
-| Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.052 | 0.029 | 0.031 | model and extracted | met |
-| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.011 | 0.007 | 0.015 | model and extracted | met |
-| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.5 | 44.2 | 49.5 | extracted core, `signoff run signoff/liaison_ref_core.toml` | met |
+| Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.473 | 0.499 | 0.500 | model and extracted | met |
+| Model less transistors, line change (mV) | ≤ 0.5 (project row) | 0.036 | 0.017 | 0.104 | model and extracted | met |
+| Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.052 | 0.032 | 0.038 | model and extracted | met |
+| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.012 | 0.007 | 0.016 | model and extracted | met |
+| Model against transistors at trim codes 0 and 15, −40 to 125 °C (mV) | ≤ 1 (project row) | 0.620 | 0.660 | 0.638 | model and extracted | met |
+| Trim: tilt and V_REF each move one way over the 16 codes (trim_monotonic) | 1 (project row) | 1 | 1 | 1 | extracted | met |
+| Trim: temperature coefficient at the best code (ppm/°C) | ≤ 42 (project row) | 31.4 | 31.4 | 36.3 | extracted | met |
+| Trim: temperature coefficient at the code the two-temperature rule picks (ppm/°C) | ≤ 45 (project row) | 31.4 | 31.4 | 37.0 | extracted | met |
+| Trim: the same in each of 30 mismatch samples at tt, worst (ppm/°C) | ≤ 45 (project row) | 34.7 |  |  | extracted | met |
+| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.6 | 44.3 | 49.6 | extracted core, `signoff run signoff/liaison_ref_core.toml` on 0886ac9 | met |
 | Phase margin with the drawn amplifier alone, phase_margin_amp (°) | ≥ 55 | 81.8 | 99.8 | 69.9 | extracted amplifier, `signoff run signoff/liaison_ref_amp.toml` | met |
 
 The overshoot, dip, pulse and supervisor rows are the project's own: the peak of V_REF above the
 value that a settled run at the same corner ends on, and the supervisor's budgets from the plan. So
-are the three model rows on differences, whose reasons are in signoff/liaison_ref.toml. The model
-bench fits the core's own nodes, never V_REF, so its 1 mV row tests the core's equation. Four planted
-faults are caught: the keep-alive left on in power-down (pd_current), one R3 segment too many
-(model), the hold capacitor drawn a tenth of its width (uvlo_hold) and one R1 segment left out of
-the drawn core (LVS).
+are the four model rows on differences and the trim rows, whose reasons are in
+signoff/liaison_ref.toml. The model bench fits the core's own nodes at code 8, never V_REF, so its
+1 mV row tests the core's equation, and its trim row tests the model at codes 0 and 15, which the
+fit does not use. Every row of the specification is judged at trim code 8, the untrimmed design.
+Five planted faults are caught: the keep-alive left on in power-down (pd_current), one R3 segment
+too many (model), the hold capacitor drawn a tenth of its width (uvlo_hold), one R1 segment left out
+of the drawn core (LVS) and the trim groups of bits 1 and 2 typed in each other's place
+(trim_monotonic).
+
+The trim (trim[3:0], doc/datasheet.md, "Trim") takes the temperature coefficient at tt from 35.7 to
+31.4 ppm/°C, and over 30 mismatch samples at tt from 25.5 to 55.9 ppm/°C untrimmed to 25.5 to
+34.7 ppm/°C, with each sample trimmed by a rule from two readings at code 8, at −40 and 125 °C. Its
+range covers code 8's tilt and 3σ of mismatch on both sides at tt only, and a trimmed part spreads
+more in V_REF (σ 8.1 mV against 5.6 mV at code 8 in the same samples).
 
 The line figure at tt, −40 °C carries a 0.46 mV step at 1.44 V, where ngspice converges by gmin
 stepping at its default tolerance. The same deck run without the configuration's .spiceinit reads
@@ -113,7 +133,7 @@ stepping at its default tolerance. The same deck run without the configuration's
 The hold adds 1.3 to 1.9 µs to every wake-up, so the 5 µs stretch is now missed at tt as well.
 
 ![V_REF against temperature](doc/vref_temperature.png) ![Supply rejection](doc/psrr_frequency.png)
-![Wake-up](doc/wake.png)
+![Wake-up](doc/wake.png) ![V_REF at three trim codes](doc/vref_trim.png)
 
 The curves are made by `make plots` from `signoff sim` runs of the models configuration, so they are
 extracted, and the model is drawn beside the transistors. After pd's release V_REF stays at zero
@@ -124,11 +144,15 @@ lets go (doc/design_review.rst, DR14).
 
 ![Core layout](doc/liaison_ref_core_layout.png) ![Amplifier layout](doc/liaison_ref_amp_layout.png)
 
-The core is 131.0 × 168.4 µm, 22,064 µm² as signoff measures it (every layer's bounding box). M5 and
+The core is 135.0 × 168.4 µm, 22,738 µm² as signoff measures it (every layer's bounding box). M5 and
 the four M8 units sit in one common-centroid row with dummies inside a p-tap ring. The six mirror
 units, each drawn as two halves, form a second common-centroid group in an n-well with an n-tap ring.
-R1, R2 and R3 are 220 equal segments of 1.41 × 20 µm, interleaved along a serpentine order in one
-array of four rows with a dummy at each row end (about 12,700 µm²), and CA sits beside the mirror.
+R1, R2 and R3 are 234 equal segments of 1.41 × 20 µm (32, 180 and 22), interleaved along a
+serpentine order in one array of four rows with a dummy at each row end, and CA sits beside the
+mirror. R2's 30 trim segments are its first from vss, in the array's top row among R1's and R3's.
+The four trim switches are one diffusion of 16 fingers of 5/0.15 µm inside a p-tap ring beside the
+M5 and M8 row, with the bit inverters beside them, and trim3 to trim0 are labelled on met3 at the
+right edge.
 
 The amplifier is 158.9 × 89.8 µm, 14,262 µm². Its native pair is split into w = 4 fingers crossed
 over two rows about one centroid, in hvi 3 µm from the n-well, the mirror load is drawn as ABBA

@@ -7,6 +7,10 @@ res_high_po strings turn them into currents, and a PMOS mirror copies their sum 
 
     V_REF = (N·R3/R2)·(V_GS5 + (R2/R1)·ΔV_GS),   N = 4, R1 : R2 : R3 = 32 : 166 : 22 unit segments
 
+R2's length is set by the static pins trim[3:0], from 150 to 180 segments in steps of two, so that a
+tester can take out the tilt of V_REF(T) that process and mismatch leave. Code 8 (1000) gives the 166
+segments above, the untrimmed design, and every figure outside the trim section is taken there.
+
 A two-stage Miller amplifier holds the two core nodes equal, a start-up cell kicks the loop out of
 its zero-current state and lets go on a copy of the core current, and a power-down cell stops every
 branch and holds the output at vss. A supply supervisor puts the macro in power-down while vdd is
@@ -22,7 +26,8 @@ return.
 | vdd | supply | 1.4 V | 1.98 V | 1.8 V nominal |
 | vss | ground | 0 V | 0 V | ground and substrate |
 | pd | input | 0 V | vdd | power-down, active high, from CMOS logic on vdd. Restored to the rails by two inverters (threshold below), then held for at least 1 µs and buffered by a Schmitt trigger, so slow edges and runts are allowed |
-| vref | output | 460 mV | 540 mV | reference while enabled, at every corner. Held at vss in power-down. Rated for 5 pF and one input gate |
+| vref | output | 460 mV | 540 mV | reference while enabled, at every corner, at code 8. Held at vss in power-down. Rated for 5 pF and one input gate |
+| trim3 to trim0 | input | 0 V | vdd | trim code of R2, binary, trim3 the most significant. Static CMOS levels of vdd, each into one inverter of 1/0.5 µm devices. A high bit keeps its group of 2, 4, 8 or 16 segments in R2. Code 8 (1000) is the untrimmed design |
 
 vref is a high-impedance output (R3 is about 108 kΩ), so it must drive gates and capacitance only.
 A resistive load draws current from R3 and moves V_REF.
@@ -65,8 +70,15 @@ The runs, each on the commit named:
 | D2 | `make mismatch`, 300 samples of the op bench at tt (doc/mismatch.md), before the supervisor | 3dfbefc |
 | D3 | `make crossings` (doc/crossings.md) | 6f5bbe5 |
 | D4 | `make brownout`, before the fix on 49384c7 and after it on ed15dc6 (doc/brownout.md) | |
+| D5 | `signoff sim signoff/liaison_ref.toml trim --corner C --samples 0` at tt, slow and fast | 131925c |
+| D6 | `signoff sim signoff/liaison_ref.toml trim --corner C --samples 30` at tt and at slow | 131925c |
+| D7 | `make cards`: the model bench at tt, slow and fast, and the cards in model/ | 2aecbb6 |
+| D8 | `signoff run signoff/liaison_ref_core.toml`, the drawn core with the trim: SIGNOFF PASS | 0886ac9 |
 
-CI repeats S1 to S3 on every landing.
+CI repeats S1 to S3 on every landing. S1 to S3 as recorded here ran before the trim: at code 8 R2 is
+now the 150 fixed segments, the 16-segment group and three closed switches, and the trim bench (D5)
+reads the temperature coefficient within about 0.1 ppm/°C of S1 at every corner (35.7, 44.4 and
+49.2 ppm/°C). The trim's rows and the model's are from D5 to D7, and the drawn core's from D8.
 
 ## Reference voltage
 
@@ -75,7 +87,7 @@ CI repeats S1 to S3 on every landing.
 | V_REF | each corner at its own supply and temperature | 499.4 | 499.4 | 508.4 | mV | 490 to 510 at tt, 460 to 540 | extracted | S1 |
 | V_REF over the crossings | sf, fs, ss and ff with low or high R and C at 1.4 V, −40 and 125 °C | 470.1 | | 532.2 | mV | 460 to 540 | extracted | D3 |
 | Temperature coefficient | −40 to 125 °C at 1.8 V, box method | 35.6 | 35.6 | 49.1 | ppm/°C | ≤ 200 (stretch ≤ 60 at tt) | extracted | S1 |
-| Temperature coefficient, core alone | as above, amplifier as schematic | 35.5 | 35.5 | 49.5 | ppm/°C | ≤ 200 | extracted core | S3 |
+| Temperature coefficient, core alone | as above, amplifier as schematic, code 8 | 35.6 | 35.6 | 49.6 | ppm/°C | ≤ 200 | extracted core | D8 |
 | Line regulation | V_REF change from 1.4 to 1.98 V, worst of −40 and 125 °C | 0.24 | 0.52 | 0.62 | mV | ≤ 3 | extracted | S1 |
 | σ(V_REF), mismatch | tt, 30 samples | | 6.63 | | mV | ≤ 8 | extracted | S1 |
 | σ(V_REF), mismatch | tt, 300 samples | | 6.70 | | mV | | extracted | D2 |
@@ -138,8 +150,8 @@ every wake-up figure, so the stretch goal of 5 µs is now missed at all three co
 at a start-up that lets go once are recorded in doc/failures/wake-stretch.rst.
 
 The wake times come from the sign-off benches at ngspice's default tolerance. The model bench runs
-the same transient at a relative tolerance of 1e-5 and reads 5.78, 8.84 and 6.85 µs at tt, slow and
-fast (S1), so these figures carry up to 9 % of solver error.
+the same transient at a relative tolerance of 1e-5 and reads 5.78, 8.81 and 6.75 µs at tt, slow and
+fast (D7), so these figures carry up to 9 % of solver error.
 
 ## Supply supervisor and brown-out
 
@@ -194,7 +206,8 @@ left V_REF 490 mV above its settled value at tt, and the worst dip overshot by 5
 
 σ(V_REF) is 6.70 mV over 300 mismatch samples at tt (run D2), against the specification's 8 mV,
 with a mean of 499.31 mV and a range of 477.69 to 515.95 mV. The 30 samples of the sign-off run give
-6.63 mV. Both runs are untrimmed, with the core and amplifier extracted.
+6.63 mV. Both runs are at code 8, untrimmed, with the core and amplifier extracted. A part trimmed
+for its temperature coefficient spreads more in V_REF (the trim section below).
 
 doc/mismatch.md splits σ² by matched group from linear sensitivities at tt. Each MOS threshold is
 moved through the kit's delvto and each resistor string through a 0 V source in a copy of the
@@ -214,22 +227,118 @@ The two PMOS mirrors give two thirds of the variance, so a larger amplifier mirr
 step toward more margin. It would add capacitance at the first stage's nodes, which the phase
 margin must absorb.
 
+## Trim
+
+trim[3:0] sets R2's length: 150 fixed segments, then groups of 2, 4, 8 and 16 segments at R2's vss
+end for bits 0 to 3. A high bit keeps its group in R2, and a low bit turns on the group's nfet_01v8
+switch (20/0.15 µm, 29 to 69 Ω over the corners, at most 1.2 % of a segment at the same corner),
+which bypasses it. A
+longer R2 carries less of the CTAT current, so each step up of the code lowers V_REF by 3.4 to
+4.9 mV and raises its tilt from −40 to 125 °C by 6.1 to 7.3 ppm/°C. Both move one way over all 16
+codes at every corner and in every mismatch sample run (trim_monotonic).
+
+The code table, at 1.8 V, extracted (run D5). TC is the box coefficient from −40 to 125 °C, tilt the
+signed end-point slope over the same range, both in ppm/°C about V_REF at 27 °C, and V_REF is taken at
+27 °C. Each corner's process and passives are used, but not its supply and temperature. The best code
+at each corner is in bold.
+
+| Code | R2 (segments) | tt: TC | tt: tilt | tt: V_REF (mV) | slow: TC | slow: tilt | slow: V_REF (mV) | fast: TC | fast: tilt | fast: V_REF (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 (0000) | 150 | 70.5 | −62.7 | 534.5 | 80.7 | −78.3 | 541.0 | 49.8 | −24.3 | 530.5 |
+| 1 (0001) | 152 | 65.4 | −55.9 | 529.7 | 75.2 | −71.7 | 536.2 | 45.3 | −17.3 | 525.8 |
+| 2 (0010) | 154 | 60.5 | −49.3 | 525.0 | 70.0 | −65.3 | 531.4 | 41.1 | −10.5 | 521.2 |
+| 3 (0011) | 156 | 55.8 | −42.7 | 520.5 | 65.1 | −58.8 | 526.8 | 37.0 | −3.5 | 516.7 |
+| 4 (0100) | 158 | 51.4 | −36.2 | 516.1 | 60.5 | −52.4 | 522.3 | **36.3** | +2.8 | 512.3 |
+| 5 (0101) | 160 | 47.2 | −29.6 | 511.7 | 56.1 | −46.0 | 517.9 | 39.4 | +10.0 | 508.0 |
+| 6 (0110) | 162 | 43.1 | −23.1 | 507.5 | 51.9 | −39.6 | 513.6 | 42.6 | +16.8 | 503.9 |
+| 7 (0111) | 164 | 39.2 | −16.6 | 503.4 | 48.0 | −33.2 | 509.4 | 45.9 | +23.2 | 499.8 |
+| 8 (1000) | 166 | 35.7 | −10.3 | 499.4 | 44.4 | −27.1 | 505.3 | 49.2 | +30.0 | 495.8 |
+| 9 (1001) | 168 | 32.2 | −3.9 | 495.4 | 40.8 | −20.8 | 501.3 | 52.8 | +36.7 | 492.0 |
+| 10 (1010) | 170 | **31.4** | +2.5 | 491.6 | 37.5 | −14.6 | 497.4 | 56.4 | +43.3 | 488.2 |
+| 11 (1011) | 172 | 34.7 | +8.9 | 487.9 | 34.4 | −8.4 | 493.6 | 60.3 | +49.9 | 484.5 |
+| 12 (1100) | 174 | 38.0 | +15.1 | 484.2 | **31.4** | −2.3 | 489.8 | 64.2 | +56.3 | 480.8 |
+| 13 (1101) | 176 | 41.5 | +21.4 | 480.6 | 32.5 | +3.9 | 486.2 | 68.3 | +62.9 | 477.3 |
+| 14 (1110) | 178 | 45.2 | +27.6 | 477.1 | 35.9 | +9.9 | 482.6 | 72.5 | +69.3 | 473.9 |
+| 15 (1111) | 180 | 48.9 | +33.8 | 473.7 | 39.5 | +16.0 | 479.2 | 76.9 | +75.4 | 470.5 |
+
+A code away from 8 moves V_REF as well as its tilt, so the 460 to 540 mV window of the reference rows
+holds at code 8 only. Code 0 at slow reads 541.0 mV at 27 °C and 1.8 V, but the rule picks code 0
+only for a part whose tilt at code 8 reads +48.4 ppm/°C or more, 75 ppm/°C above slow's.
+
+### The trim rule
+
+A tester trims each part from two readings at code 8, by the rule that the trim bench applies
+(bench/trim.py, `rule_code`):
+
+1. Set trim[3:0] to 1000 and read V_REF at −40 °C and at 125 °C, at 1.8 V: V_cold and V_hot.
+2. Take the tilt in ppm/°C about the readings' mean:
+   tilt = (V_hot − V_cold) / ((V_hot + V_cold)/2 · 165 °C) · 10⁶.
+3. Take code = floor(8 − tilt / 6.45 + 0.5), held to 0 to 15. 6.45 ppm/°C is the mean step of the
+   tilt from code 0 to code 15 at tt, from the schematic.
+4. Tie trim[3:0] to that code.
+
+A rule from 27 and 125 °C alone would read the bowl of V_REF(T) as tilt: at tt the slope is about
+−74 ppm/°C from −40 to 27 °C and +33 ppm/°C from 27 to 125 °C at code 8 (D5). The bench also prints such a rule,
+with the slope from 27 to 125 °C less code 8's curvature at tt, 43.3 ppm/°C (`rule27_code`). The
+curvature grows to about 48 ppm/°C at fast, so that rule picks code 2 at fast on the schematic
+(40.6 ppm/°C against the best code's 36.1), the same code 3 as the first rule on the extracted core,
+and another code than the best in 12 of the 30 mismatch samples at tt, up to 3.4 ppm/°C worse
+(design review DR27). The rule from −40 and 125 °C is the production rule.
+
+### Coefficient before and after trim
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| TC, untrimmed | code 8 | 35.7 | 35.7 | 49.2 | ppm/°C | | extracted | D5 |
+| TC at the best code | best of the 16 codes | 31.4 | 31.4 | 36.3 | ppm/°C | ≤ 42 (project row) | extracted | D5 |
+| TC at the rule's code | rule from −40 and 125 °C | 31.4 | 31.4 | 37.0 | ppm/°C | ≤ 45 (project row) | extracted | D5 |
+| TC at the rule's code, mismatch | tt, 30 samples, each sample trimmed by the rule | 25.5 | | 34.7 | ppm/°C | ≤ 45 in every sample (project row) | extracted | D6 |
+| TC, untrimmed, mismatch | the same 30 samples at code 8 | 25.5 | | 55.9 | ppm/°C | | extracted | D6 |
+| Tilt at code 8, mismatch | the same 30 samples: mean and σ | | −11.7, σ 11.2 | | ppm/°C | | extracted | D6 |
+| Tilt step per code | every step at every corner | 6.07 | | 7.28 | ppm/°C | 5 to 8 (plan) | extracted | D5 |
+| V_REF step per code | every step at every corner | −4.86 | | −3.37 | mV | | extracted | D5 |
+| Tilt range about code 8 | code 0 and code 15 less code 8, over the corners | −54.3 | | +45.4 | ppm/°C | | extracted | D5 |
+
+In the 30 samples at tt (D6) the rule picks codes 5 to 14, the best code in 28 of them and a code
+within 0.32 ppm/°C of the best in the other two. Trim takes the spread of the coefficient from 25.5 to
+55.9 ppm/°C (mean 37.6, σ 6.5) down to 25.5 to 34.7 ppm/°C (mean 31.2, σ 2.1). What is left is the
+bowl, the curvature of V_REF(T) that a linear trim of the current ratio cannot remove.
+
+Trimming the tilt moves V_REF: the same samples read 489.8 to 511.7 mV at code 8 (σ 5.6 mV) and 477.1
+to 510.3 mV at their rule codes (σ 8.1 mV), since the codes that take out the tilt spread with σ 1.8
+steps and each step moves V_REF by about 4 mV. The trimmed parts stay inside 460 to 540 mV at tt,
+but a system that needs both a flat V_REF(T) and a tight V_REF must trim V_REF after this macro.
+
+At slow, where code 8 leaves the most negative tilt, 30 mismatch samples (D6) spread the tilt at
+code 8 from −57.7 to +0.7 ppm/°C (mean −28.5, σ 12.3). The rule picks codes 8 to 15, code 15 in
+three samples, and takes the coefficient from 26.6 to 67.7 ppm/°C untrimmed (mean 45.5) to 26.6 to
+42.8 ppm/°C (mean 31.7). The worst sample ends at code 15 with −15.2 ppm/°C of tilt left, since the
+range ran out (design review DR26).
+
 ## Layout
 
 | Cell | Size (µm) | Area (µm²) | Drawn by | Run |
 |---|---|---|---|---|
-| liaison_ref_core | 131.0 × 168.4 | 22,064 | layout/liaison_ref_core.py | S3 |
+| liaison_ref_core | 135.0 × 168.4 | 22,738 | layout/liaison_ref_core.py | D8 |
 | liaison_ref_amp | 158.9 × 89.8 | 14,262 | layout/liaison_ref_amp.py | S2 |
 | liaison_ref_startup, liaison_ref_pd, liaison_ref_uvlo | not drawn yet | | | |
 
 The areas are the bounding box of every layer, implants and markers included, as signoff measures
-them. Both cells pass DRC (KLayout and Magic), LVS and extraction in S2 and S3. Their ports are
+them. Both cells pass DRC (KLayout and Magic), LVS and extraction, the amplifier in S2 and the core
+with the trim in D8. Their ports are
 labelled on metal in the top cell.
 
 In the core, M5 and the four M8 units sit in one common-centroid row with dummies inside a p-tap
 ring, and the six mirror units, each drawn as two halves, form a second common-centroid group in
-an n-well. R1, R2 and R3 are 220 equal segments of 1.41 × 20 µm in one interdigitated array with a
-dummy at each row end, and CA sits beside the mirror.
+an n-well. R1, R2 and R3 are 234 equal segments of 1.41 × 20 µm (32, 180 and 22) in one
+interdigitated array with a dummy at each row end, and CA sits beside the mirror. R2's trim groups
+are its first 30 segments from vss, so they lie interleaved with R1 and R3 in the top row of the
+array. Their four taps leave the array in met2 between columns and run in met3 lanes to the
+switches. The four switches are one diffusion of 16 fingers of 5/0.15 µm, four for each bit, which
+LVS adds up to the schematic's 20/0.15 µm devices, inside a p-tap ring beside the M5 and M8 row,
+with the bit inverters' PMOS in an n-well to their right. trim3 to trim0 are labelled on met3 at
+the cell's right edge. The trim made the core 4 µm wider than before (131.0 × 168.4 µm,
+22,064 µm²).
 
 In the amplifier, the native input pair is split into w = 4 fingers crossed over two rows about
 one centroid, in its own hvi region 3 µm from the n-well. The mirror load is drawn in halves as
@@ -255,20 +364,31 @@ Supply rejection from 1 Hz to 10 MHz, extracted, each corner at its own supply a
 
 V_REF after pd release, extracted, each corner at its own supply and temperature (wake bench).
 
-The plots are made by `make plots` from `signoff sim` runs on commit 0ecce7b, whose circuit is that of S1,
-and the layouts by `make layout-png`.
+![V_REF against temperature at three trim codes](vref_trim.png)
+
+V_REF against temperature at 1.8 V at codes 0, 8 and 15, extracted, at tt (trim bench).
+
+The plots are made by `make plots` from `signoff sim` runs on commit f94afa0, whose circuit is that
+of D5 to D8, and the layouts by `make layout-png`.
 
 ## Verilog-A model
 
 model/liaison_ref.va is a continuous-time model for OpenVAF with the macro's ports (vdd, vss, pd,
-vref). It has no events, so it runs in any analysis and in long system transients:
+vref, trim3 to trim0). It has no events, so it runs in any analysis and in long system transients:
 
-    V_REF = awake·((N·R3/R2)·(V_GS5(T) + (R2/R1)·ΔV_GS(T)) + k_dd·ripple)
+    V_REF = awake·(N·R3·(V_GS5'/R2 + ΔV_GS'/R1) + k_dd·ripple)
+    V_GS5' = V_GS5(T) + s_5(T)·λ,   ΔV_GS' = ΔV_GS(T) + s_Δ(T)·λ,   λ = ln(I/I_8)
+    I = V_GS5'/R2 + ΔV_GS'/R1,   R2 = 150 + 2·b0 + 4·b1 + 8·b2 + 16·b3 segments
 
 V_GS5(T) and ΔV_GS(T) are cubics in temperature fitted to the core's own nodes (nb, and nb less
-the node between R1 and the M8 units) in a temperature sweep of the transistors. N, R1, R2 and R3
+the node between R1 and the M8 units) in a temperature sweep of the transistors at code 8. A code
+moves the core current I from its value I_8 at code 8, and both voltages follow the current's level
+λ with slopes s_5 and s_Δ, each linear in temperature and fitted from temperature sweeps at codes 4
+and 12. The model solves I and λ together by three Newton steps. N, R1, the segments of R2 and R3
 are the design's unit counts and are never fitted, so a slip in the netlist's counts shows as a
-model error. ripple is vdd − 1.8 V through a zero at the loop's pole and a pole at the supply
+model error. Each bit b0 to b3 is taken from its pin through the same smooth threshold as pd, half
+of vdd, so the trim pins are static CMOS inputs in the model as in the macro. ripple is vdd − 1.8 V
+through a zero at the loop's pole and a pole at the supply
 gain's first peak, k_dd is the slope of V_REF against vdd at 1.8 V, and awake follows a smooth
 enable taken from pd with the time constant that matches the transistors' wake time.
 
@@ -277,17 +397,18 @@ build/model/liaison_ref.osdi), load it with `pre_osdi` in `.control` or `osdi` i
 and take the card of the corner from model/:
 
     .include model/liaison_ref_tt.spice
-    nref vdd 0 pd vref refmod
+    nref vdd 0 pd vref trim3 trim2 trim1 trim0 refmod
 
 The cards model/liaison_ref_tt.spice, _slow.spice and _fast.spice are generated by `make cards`,
 which runs the model bench at each corner.
 
 | Parameter | Conditions | tt | slow | fast | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Model against transistors | largest V_REF difference, −40 to 125 °C at 1.8 V | 0.445 | 0.476 | 0.460 | mV | ≤ 1 | model and extracted | S1 |
-| Line change, model less transistors | 1.4 to 1.98 V at the corner's temperature | 0.030 | 0.011 | 0.097 | mV | ≤ 0.5 (project row) | model and extracted | S1 |
-| Supply rejection at 10 kHz, model less transistors | 1.8 V | 0.052 | 0.029 | 0.031 | dB | ≤ 3 (project row) | model and extracted | S1 |
-| Wake time, model less transistors | share of the transistors' wake time | 0.011 | 0.007 | 0.015 | % | ≤ 20 (project row) | model and extracted | S1 |
+| Model against transistors | largest V_REF difference, −40 to 125 °C at 1.8 V | 0.473 | 0.499 | 0.500 | mV | ≤ 1 | model and extracted | D7 |
+| Line change, model less transistors | 1.4 to 1.98 V at the corner's temperature | 0.036 | 0.017 | 0.104 | mV | ≤ 0.5 (project row) | model and extracted | D7 |
+| Supply rejection at 10 kHz, model less transistors | 1.8 V | 0.052 | 0.032 | 0.038 | dB | ≤ 3 (project row) | model and extracted | D7 |
+| Wake time, model less transistors | share of the transistors' wake time | 0.012 | 0.007 | 0.016 | % | ≤ 20 (project row) | model and extracted | D7 |
+| Model against transistors at codes 0 and 15 | largest V_REF difference, −40 to 125 °C at 1.8 V, codes that the fit does not use | 0.620 | 0.660 | 0.638 | mV | ≤ 1 (project row) | model and extracted | D7 |
 
 Most of the model error is the mirror ratio, which the model leaves out. In a probe of the
 schematic core at tt it falls from 4.0004 at −40 °C to 3.9973 at 125 °C, as vref and nb, the drains
@@ -306,4 +427,12 @@ slope is taken at 1.8 V, so it is a tangent over the 1.4 to 1.98 V range.
 - The slowest crossing wakes from a 10 µs supply ramp in 19.1 µs (ss with high R and C, 125 °C,
   1.4 V), 0.9 µs inside the specification's 20 µs (doc/crossings.md).
 - Supply rejection drops to 23.7 dB near 1.6 MHz at slow.
-- Mismatch is untrimmed. The four-bit trim of the R1/R2 current ratio is later work.
+- The trim's range covers code 8's tilt and 3σ of its mismatch on both sides at tt only: beyond a
+  tilt of zero it leaves 16.0 ppm/°C at slow and 24.3 at fast, against a tilt σ of 12.3 at slow and
+  11.2 at tt (design review DR26). A part at the end of the range keeps its excess tilt: 3 of 30
+  samples at slow end at code 15, the worst at 42.8 ppm/°C after trim.
+- Trimming the tilt moves V_REF by 3.4 to 4.9 mV a code, so trimmed parts spread more in V_REF
+  (σ 8.1 mV at tt against 5.6 at code 8 in the same 30 samples), and the 460 to 540 mV window holds
+  at code 8 only (code 0 at slow reads 541.0 mV at 27 °C).
+- The trim is linear in the current ratio, so the bowl of V_REF(T), about 31 ppm/°C at tt and slow
+  and 36 at fast, stays after trim.
