@@ -64,40 +64,36 @@ supply-rejection curve to 10 MHz, the 300-sample mismatch split, the supervisor,
 cards, and the trim's code table and rule. The table below follows it. The core and the amplifier
 are drawn, and every row simulates their extractions, with the start-up, power-down and supervisor
 cells still schematics with estimated wire loads ("extracted" below). The figures come from
-`signoff run` on each configuration in signoff/ (`make signoff`) on commit 92f05ca, before the trim,
-which CI repeats. The trim rows come from the trim bench at each corner (`signoff sim
-signoff/liaison_ref.toml trim --corner C`, with 30 samples at tt for the mismatch row) on commit
-131925c, the model rows from `make cards` on 2aecbb6 and tc_core from the core's own configuration
-on 0886ac9. At code 8 the trim bench reads the temperature coefficient within about 0.1 ppm/°C of
-92f05ca's at every corner. Corners are tt (1.8 V, 27 °C), slow
-(ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the
+`signoff run` on each configuration in signoff/ (`make test`, in CI on a clean clone of commit
+06ffc6e, where each ended SIGNOFF PASS), which CI repeats on every landing. Corners are tt (1.8 V,
+27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the
 rows of the models configuration as met "on the schematic", because three of the five cells are
 still schematics.
 
 | Figure | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | V_REF (mV) | 490 to 510 at tt, 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
-| Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.6 | 44.3 | 49.1 | extracted | met, stretch met |
-| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.52 | 0.24 | 0.62 | extracted | met |
-| Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 53.4 | 55.8 | 51.4 | extracted | met |
-| Phase margin, Tian's method at the amplifier output (°) | ≥ 55 | 80.4 | 96.0 | 69.1 | extracted | met |
-| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 5.7 | 8.1 | 6.7 | extracted | met, stretch missed |
-| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 14.0 | 16.4 | 12.6 | extracted | met |
-| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 4.0 | 6.4 | 2.6 | extracted | stretch missed at slow |
-| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.2 | 0.99 | 0.001 | extracted | met |
-| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 5.7 | 0.11 | 2.2 | extracted | met |
-| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 11.6 | extracted | met |
-| Peak above settled V_REF after a supply dip to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs (mV) | ≤ 25 (project row) | 8.8 | 6.0 | 12.4 | extracted | met |
-| Recovery from that dip to within 2 mV (µs) | ≤ 20 (project row) | 6.9 | 10.1 | 6.2 | extracted | met |
-| Peak above settled V_REF after a pd pulse of 20 ns to 1 µs (mV) | ≤ 25 (project row) | 2.6 | 4.7 | 0.001 | extracted | met |
+| Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.7 | 44.4 | 49.2 | extracted | met, stretch met |
+| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.35 | 0.26 | 0.65 | extracted | met |
+| Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 53.4 | 55.7 | 51.4 | extracted | met |
+| Phase margin, Tian's method at the amplifier output (°) | ≥ 55 | 79.6 | 94.8 | 68.5 | extracted | met |
+| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 5.7 | 9.7 | 6.9 | extracted | met, stretch missed |
+| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 14.0 | 16.5 | 12.8 | extracted | met |
+| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 4.0 | 6.5 | 2.8 | extracted | stretch missed at slow |
+| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.5 | 3.7 | 0.009 | extracted | met |
+| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 5.7 | 0.18 | 2.8 | extracted | met |
+| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 12.9 | extracted | met |
+| Peak above settled V_REF after a supply dip to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs (mV) | ≤ 25 (project row) | 8.8 | 4.2 | 12.4 | extracted | met |
+| Recovery from that dip to within 2 mV (µs) | ≤ 20 (project row) | 6.7 | 9.6 | 6.0 | extracted | met |
+| Peak above settled V_REF after a pd pulse of 20 ns to 1 µs (mV) | ≤ 25 (project row) | 3.3 | 8.7 | 0.10 | extracted | met |
 | Supervisor release, vdd rising (V) | ≤ 1.3 (project row) | 1.094 | 1.142 | 0.971 | extracted | met |
 | Supervisor hysteresis (mV) | ≥ 50 (project row) | 90.2 | 75.8 | 106.2 | extracted | met |
 | Supervisor response at 1.2 V/µs (µs) | ≤ 0.2 (project row) | 0 | 0.098 | 0 | extracted | met |
-| Hold after the supply's return (µs) | ≥ 1 (project row) | 1.44 | 1.90 | 1.34 | extracted | met |
+| Hold after the supply's return (µs) | ≥ 1 (project row) | 1.44 | 1.88 | 1.34 | extracted | met |
 | Supply current (µA) | ≤ 16 at tt | 14.1 |  |  | extracted | met |
 | Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.018 | extracted | met |
 | V_REF after a 1 ms supply ramp (mV) | 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
-| σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 6.63 |  |  | extracted | met |
+| σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 5.58 |  |  | extracted | met |
 | Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.473 | 0.499 | 0.500 | model and extracted | met |
 | Model less transistors, line change (mV) | ≤ 0.5 (project row) | 0.036 | 0.017 | 0.104 | model and extracted | met |
 | Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.052 | 0.032 | 0.038 | model and extracted | met |
@@ -107,7 +103,7 @@ still schematics.
 | Trim: temperature coefficient at the best code (ppm/°C) | ≤ 42 (project row) | 31.4 | 31.4 | 36.3 | extracted | met |
 | Trim: temperature coefficient at the code the two-temperature rule picks (ppm/°C) | ≤ 45 (project row) | 31.4 | 31.4 | 37.0 | extracted | met |
 | Trim: the same in each of 30 mismatch samples at tt, worst (ppm/°C) | ≤ 45 (project row) | 34.7 |  |  | extracted | met |
-| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.6 | 44.3 | 49.6 | extracted core, `signoff run signoff/liaison_ref_core.toml` on 0886ac9 | met |
+| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.6 | 44.3 | 49.6 | extracted core, `signoff run signoff/liaison_ref_core.toml` | met |
 | Phase margin with the drawn amplifier alone, phase_margin_amp (°) | ≥ 55 | 81.8 | 99.8 | 69.9 | extracted amplifier, `signoff run signoff/liaison_ref_amp.toml` | met |
 
 The overshoot, dip, pulse and supervisor rows are the project's own: the peak of V_REF above the
@@ -127,9 +123,11 @@ The trim (trim[3:0], doc/datasheet.md, "Trim") takes the temperature coefficient
 range covers code 8's tilt and 3σ of mismatch on both sides at tt only, and a trimmed part spreads
 more in V_REF (σ 8.1 mV against 5.6 mV at code 8 in the same samples).
 
-The line figure at tt, −40 °C carries a 0.46 mV step at 1.44 V, where ngspice converges by gmin
-stepping at its default tolerance. The same deck run without the configuration's .spiceinit reads
-0.07 mV.
+Against the last run before the trim (commit 92f05ca) the wake-up at slow moved from 8.1 to 9.7 µs
+and the pd pulse peak at slow from 4.7 to 8.7 mV. The model bench's tighter-tolerance run of the
+same wake-up moved only from 8.84 to 8.81 µs, so most of the first is solver error at ngspice's
+default tolerance; the second was not traced. The σ of 30 mismatch samples fell from 6.63 to
+5.58 mV, within the sampling spread of a σ from 30 samples (about 13 %).
 The hold adds 1.3 to 1.9 µs to every wake-up, so the 5 µs stretch is now missed at tt as well.
 
 ![V_REF against temperature](doc/vref_temperature.png) ![Supply rejection](doc/psrr_frequency.png)
@@ -187,8 +185,9 @@ resistor corner moves V_REF by +11.2 and −8.5 mV, and the NMOS threshold by ±
 `make mismatch` runs 300 mismatch samples at tt and splits σ² by matched group (doc/mismatch.md):
 σ is 6.70 mV (mean 499.31 mV, range 477.69 to 515.95 mV) against 8 mV. The amplifier's mirror load
 gives 40 % of σ², the core's PMOS mirror 28 %, M5 and M8 17 %, the native pair 14 % and the resistor
-array under 1 %. That record was run on commit 3dfbefc, before the supervisor. The supervisor and the
-hold carry no current in V_REF's path, and the 30 samples of the sign-off run still give 6.63 mV.
+array under 1 %. That record was run on commit 3dfbefc, before the supervisor and the trim, and was
+not run again. The supervisor and the hold carry no current in V_REF's path, and the 30 samples of
+the sign-off run give 5.58 mV with the trim at code 8.
 
 signoff/pending lists every missed figure and every part that is not built yet. Design failures met
 on the way are in doc/failures, and the design review findings with the run that covers each are in
@@ -210,6 +209,10 @@ The tests and the layout need python3 with numpy, pytest and gdstk 1.0.3, and th
     make mismatch    # 300 mismatch samples and their split, doc/mismatch.md (not in CI)
     make brownout    # the recorded supply-dip sweep, doc/brownout.md (not in CI; SECTION and TITLE name its section)
     make plots       # the curves and layout pictures in doc/ (not in CI)
+
+On commit 06ffc6e CI's `make test` took 58 min on 8 cores: 33 min for the rows of the sign-off
+configuration, 21 min for its planted faults and under 3 min for the two drawn cells. That is past
+the 30 minutes that CI aims at.
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/liaison_ref.toml BENCH --corner tt`, after `make model`, because every

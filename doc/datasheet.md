@@ -63,9 +63,9 @@ The runs, each on the commit named:
 
 | Run | Command | Commit |
 |---|---|---|
-| S1 | `signoff run signoff/liaison_ref.toml` (every row of the specification and the project's rows) | 92f05ca |
-| S2 | `signoff run signoff/liaison_ref_amp.toml` (the drawn amplifier alone) | 92f05ca |
-| S3 | `signoff run signoff/liaison_ref_core.toml` (the drawn core alone) | 92f05ca |
+| S1 | `signoff run signoff/liaison_ref.toml` (every row of the specification and the project's rows), in CI on a clean clone | 06ffc6e |
+| S2 | `signoff run signoff/liaison_ref_amp.toml` (the drawn amplifier alone), in the same CI run | 06ffc6e |
+| S3 | `signoff run signoff/liaison_ref_core.toml` (the drawn core alone, with the trim), in the same CI run | 06ffc6e |
 | D1 | `signoff sim signoff/liaison_ref.toml BENCH --corner C` for noise, psrr_curve, pd_threshold and supply | ed15dc6 |
 | D2 | `make mismatch`, 300 samples of the op bench at tt (doc/mismatch.md), before the supervisor | 3dfbefc |
 | D3 | `make crossings` (doc/crossings.md) | 6f5bbe5 |
@@ -73,12 +73,11 @@ The runs, each on the commit named:
 | D5 | `signoff sim signoff/liaison_ref.toml trim --corner C --samples 0` at tt, slow and fast | 131925c |
 | D6 | `signoff sim signoff/liaison_ref.toml trim --corner C --samples 30` at tt and at slow | 131925c |
 | D7 | `make cards`: the model bench at tt, slow and fast, and the cards in model/ | 2aecbb6 |
-| D8 | `signoff run signoff/liaison_ref_core.toml`, the drawn core with the trim: SIGNOFF PASS | 0886ac9 |
 
-CI repeats S1 to S3 on every landing. S1 to S3 as recorded here ran before the trim: at code 8 R2 is
-now the 150 fixed segments, the 16-segment group and three closed switches, and the trim bench (D5)
-reads the temperature coefficient within about 0.1 ppm/°C of S1 at every corner (35.7, 44.4 and
-49.2 ppm/°C). The trim's rows and the model's are from D5 to D7, and the drawn core's from D8.
+CI repeats S1 to S3 on every landing; each ended SIGNOFF PASS on 06ffc6e, and the commits after it
+change only this datasheet, the README and the text of signoff/pending. S1 also runs the trim and
+model rows and gives the same figures as D5 to D7, which print more than S1 does: every code, and
+every mismatch sample.
 
 ## Reference voltage
 
@@ -86,10 +85,10 @@ reads the temperature coefficient within about 0.1 ppm/°C of S1 at every corner
 |---|---|---|---|---|---|---|---|---|
 | V_REF | each corner at its own supply and temperature | 499.4 | 499.4 | 508.4 | mV | 490 to 510 at tt, 460 to 540 | extracted | S1 |
 | V_REF over the crossings | sf, fs, ss and ff with low or high R and C at 1.4 V, −40 and 125 °C | 470.1 | | 532.2 | mV | 460 to 540 | extracted | D3 |
-| Temperature coefficient | −40 to 125 °C at 1.8 V, box method | 35.6 | 35.6 | 49.1 | ppm/°C | ≤ 200 (stretch ≤ 60 at tt) | extracted | S1 |
-| Temperature coefficient, core alone | as above, amplifier as schematic, code 8 | 35.6 | 35.6 | 49.6 | ppm/°C | ≤ 200 | extracted core | D8 |
-| Line regulation | V_REF change from 1.4 to 1.98 V, worst of −40 and 125 °C | 0.24 | 0.52 | 0.62 | mV | ≤ 3 | extracted | S1 |
-| σ(V_REF), mismatch | tt, 30 samples | | 6.63 | | mV | ≤ 8 | extracted | S1 |
+| Temperature coefficient | −40 to 125 °C at 1.8 V, box method | 35.7 | 35.7 | 49.2 | ppm/°C | ≤ 200 (stretch ≤ 60 at tt) | extracted | S1 |
+| Temperature coefficient, core alone | as above, amplifier as schematic, code 8 | 35.6 | 35.6 | 49.6 | ppm/°C | ≤ 200 | extracted core | S3 |
+| Line regulation | V_REF change from 1.4 to 1.98 V, worst of −40 and 125 °C | 0.26 | 0.35 | 0.65 | mV | ≤ 3 | extracted | S1 |
+| σ(V_REF), mismatch | tt, 30 samples | | 5.58 | | mV | ≤ 8 | extracted | S1 |
 | σ(V_REF), mismatch | tt, 300 samples | | 6.70 | | mV | | extracted | D2 |
 | V_REF after a 1 ms supply ramp | | 499.4 | 499.4 | 508.4 | mV | 460 to 540 | extracted | S1 |
 
@@ -101,7 +100,7 @@ temperature is drawn below, with the model.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Supply rejection | lowest from 1 Hz to 10 kHz | 51.4 | 53.4 | 55.8 | dB | ≥ 36 | extracted | S1 |
+| Supply rejection | lowest from 1 Hz to 10 kHz | 51.4 | 53.4 | 55.7 | dB | ≥ 36 | extracted | S1 |
 | Supply rejection | 1 kHz | 61.2 | 71.3 | 71.3 | dB | | extracted | D1 |
 | Supply rejection | 100 kHz | 33.1 | 35.0 | 37.9 | dB | | extracted | D1 |
 | Supply rejection | 1 MHz | 32.1 | 32.7 | 33.7 | dB | | extracted | D1 |
@@ -129,12 +128,12 @@ figure.
 |---|---|---|---|---|---|---|---|---|
 | Supply current, enabled | | 12.3 | 14.1 | 16.3 | µA | ≤ 16 at tt | extracted | S1 (tt), D1 |
 | Supply current, power-down | from the running state | 0.00008 | 0.00012 | 0.018 | µA | ≤ 0.2 at fast | extracted | S1 (fast), D1 |
-| Wake-up from pd release | to within 2 mV of the settled V_REF, the hold included | 5.7 | 5.7 | 8.1 | µs | ≤ 20 (stretch ≤ 5) | extracted | S1 |
-| Wake-up from a 10 µs supply ramp | from the start of the ramp | 12.6 | 14.0 | 16.4 | µs | ≤ 20 | extracted | S1 |
-| Wake-up after a 10 µs supply ramp | from the end of the ramp | 2.6 | 4.0 | 6.4 | µs | stretch ≤ 5 | extracted | S1 |
-| Overshoot after pd release | peak above the settled V_REF | 0.001 | 1.2 | 1.2 | mV | ≤ 25 (project row) | extracted | S1 |
-| Overshoot, 10 µs supply ramp | peak above the settled V_REF | 0.11 | 5.7 | 5.7 | mV | ≤ 25 (project row) | extracted | S1 |
-| Overshoot, 1 ms supply ramp | peak above the settled V_REF | 0.04 | 0.06 | 11.6 | mV | ≤ 25 (project row) | extracted | S1 |
+| Wake-up from pd release | to within 2 mV of the settled V_REF, the hold included | 5.7 | 5.7 | 9.7 | µs | ≤ 20 (stretch ≤ 5) | extracted | S1 |
+| Wake-up from a 10 µs supply ramp | from the start of the ramp | 12.8 | 14.0 | 16.5 | µs | ≤ 20 | extracted | S1 |
+| Wake-up after a 10 µs supply ramp | from the end of the ramp | 2.8 | 4.0 | 6.5 | µs | stretch ≤ 5 | extracted | S1 |
+| Overshoot after pd release | peak above the settled V_REF | 0.009 | 1.5 | 3.7 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot, 10 µs supply ramp | peak above the settled V_REF | 0.18 | 5.7 | 5.7 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot, 1 ms supply ramp | peak above the settled V_REF | 0.04 | 0.06 | 12.9 | mV | ≤ 25 (project row) | extracted | S1 |
 | pd rising threshold | pd where its restored copy pde switches | 0.57 | 0.74 | 0.87 | V | | extracted | D1 |
 | pd falling threshold | | 0.53 | 0.74 | 0.87 | V | | extracted | D1 |
 
@@ -151,7 +150,9 @@ at a start-up that lets go once are recorded in doc/failures/wake-stretch.rst.
 
 The wake times come from the sign-off benches at ngspice's default tolerance. The model bench runs
 the same transient at a relative tolerance of 1e-5 and reads 5.78, 8.81 and 6.75 µs at tt, slow and
-fast (D7), so these figures carry up to 9 % of solver error.
+fast (D7), so these figures carry up to 10 % of solver error. Before the trim (commit 92f05ca) the
+sign-off read 8.1 µs at slow and the model bench 8.84 µs, so the trim moved the tight-tolerance
+figure by 0.03 µs and the default-tolerance one by 1.6 µs.
 
 ## Supply supervisor and brown-out
 
@@ -170,7 +171,7 @@ whole power-down cycle. The supervisor's bias is cut in power-down.
 | Assert over the crossings | as above | 0.815 | | 1.144 | V | | extracted | D3 |
 | Hysteresis | release less assert | 75.8 | 90.2 | 106.2 | mV | ≥ 50 (project row) | extracted | S1 |
 | Response | from vdd falling through assert at 1.2 V/µs to uv asserted | 0 | 0 | 0.10 | µs | ≤ 0.2 (project row) | extracted | S1 |
-| Hold | from vdd rising through release at 1.2 V/µs to the switches' release | 1.34 | 1.44 | 1.90 | µs | ≥ 1 (project row) | extracted | S1 |
+| Hold | from vdd rising through release at 1.2 V/µs to the switches' release | 1.34 | 1.44 | 1.88 | µs | ≥ 1 (project row) | extracted | S1 |
 | Hold over the crossings | as above | 1.11 | | 2.01 | µs | ≥ 1 | extracted | D3 |
 | Static current | tt, 1.8 V: supply current with the supervisor and hold less that before them (13.68 µA on commit f064828) | | 0.40 | | µA | ≤ 0.5 | extracted | S1 |
 
@@ -181,33 +182,36 @@ highest fast and cold (1.245 V release at ff with low R and C, −40 °C).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Overshoot after a supply dip | vdd to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs, 1 µs edges | 6.0 | 8.8 | 12.4 | mV | ≤ 25 (project row) | extracted | S1 |
-| Recovery after a supply dip | from the supply's return to within 2 mV | 6.2 | 6.9 | 10.1 | µs | ≤ 20 (project row) | extracted | S1 |
+| Overshoot after a supply dip | vdd to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs, 1 µs edges | 4.2 | 8.8 | 12.4 | mV | ≤ 25 (project row) | extracted | S1 |
+| Recovery after a supply dip | from the supply's return to within 2 mV | 6.0 | 6.7 | 9.6 | µs | ≤ 20 (project row) | extracted | S1 |
 | Overshoot after a supply dip, sweep | 0 to 1.3 V in 50 mV steps, held 0.2 to 100 µs; tt, slow, fast and, at 20 µs, the sf and fs crossings | | | 16.4 | mV | | extracted | D4 |
 | Recovery after a supply dip, sweep | as above | | | 12.6 | µs | | extracted | D4 |
 | V_REF in power-down through a dip | pd held high, every dip level held 20 µs | | | 5.7 | mV | | extracted | D4 |
-| Overshoot after a pd pulse | 20 ns, 50 ns, 0.2 µs and 1 µs on the settled reference | 0.001 | 2.6 | 4.7 | mV | ≤ 25 (project row) | extracted | S1 |
+| Overshoot after a pd pulse | 20 ns, 50 ns, 0.2 µs and 1 µs on the settled reference | 0.10 | 3.3 | 8.7 | mV | ≤ 25 (project row) | extracted | S1 |
 | Overshoot after a pd pulse, sweep | 10 ns to 1 µs | | | 4.7 | mV | | extracted | D4 |
 
 Dips that stay above the assert level are ridden through by the loop. The largest of those, 15.3 mV,
 is a 100 µs dip to 1.0 V at fast, just above its 0.87 V assert. Before the fix a 20 µs dip to 0.6 V
 left V_REF 490 mV above its settled value at tt, and the worst dip overshot by 539 mV at tt,
-669 mV at slow, 229 mV at fast and 682 mV at sf with low R and C, −40 °C. doc/brownout.md holds both sweeps, case by case.
+669 mV at slow, 229 mV at fast and 682 mV at sf with low R and C, −40 °C. doc/brownout.md holds both
+sweeps, case by case. The sweeps predate the trim: on 06ffc6e the pd pulse row reads 8.7 mV for a
+0.2 µs pulse at slow (S1), above the 4.7 mV of the sweep on ed15dc6, and the sweep was not run again.
 
 ## Stability
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin | Tian's method at the amplifier output, both feedback paths closed | 69.1 | 80.4 | 96.0 | ° | ≥ 55 | extracted | S1 |
-| Loop crossover | | 138 | 193 | 325 | kHz | | extracted | S1 |
+| Phase margin | Tian's method at the amplifier output, both feedback paths closed | 68.5 | 79.6 | 94.8 | ° | ≥ 55 | extracted | S1 |
+| Loop crossover | | 139 | 193 | 322 | kHz | | extracted | S1 |
 | Phase margin, amplifier alone drawn | as above, core as schematic | 69.9 | 81.8 | 99.8 | ° | ≥ 55 | extracted amplifier | S2 |
 
 ## Mismatch
 
 σ(V_REF) is 6.70 mV over 300 mismatch samples at tt (run D2), against the specification's 8 mV,
 with a mean of 499.31 mV and a range of 477.69 to 515.95 mV. The 30 samples of the sign-off run give
-6.63 mV. Both runs are at code 8, untrimmed, with the core and amplifier extracted. A part trimmed
-for its temperature coefficient spreads more in V_REF (the trim section below).
+5.58 mV (6.63 mV before the trim, on 92f05ca; a σ from 30 samples carries about 13 % of sampling
+spread of its own). Both runs are at code 8, untrimmed, with the core and amplifier extracted. A
+part trimmed for its temperature coefficient spreads more in V_REF (the trim section below).
 
 doc/mismatch.md splits σ² by matched group from linear sensitivities at tt. Each MOS threshold is
 moved through the kit's delvto and each resistor string through a 0 V source in a copy of the
@@ -319,13 +323,13 @@ range ran out (design review DR26).
 
 | Cell | Size (µm) | Area (µm²) | Drawn by | Run |
 |---|---|---|---|---|
-| liaison_ref_core | 135.0 × 168.4 | 22,738 | layout/liaison_ref_core.py | D8 |
+| liaison_ref_core | 135.0 × 168.4 | 22,738 | layout/liaison_ref_core.py | S3 |
 | liaison_ref_amp | 158.9 × 89.8 | 14,262 | layout/liaison_ref_amp.py | S2 |
 | liaison_ref_startup, liaison_ref_pd, liaison_ref_uvlo | not drawn yet | | | |
 
 The areas are the bounding box of every layer, implants and markers included, as signoff measures
 them. Both cells pass DRC (KLayout and Magic), LVS and extraction, the amplifier in S2 and the core
-with the trim in D8. Their ports are
+with the trim in S3. Their ports are
 labelled on metal in the top cell.
 
 In the core, M5 and the four M8 units sit in one common-centroid row with dummies inside a p-tap
@@ -369,7 +373,7 @@ V_REF after pd release, extracted, each corner at its own supply and temperature
 V_REF against temperature at 1.8 V at codes 0, 8 and 15, extracted, at tt (trim bench).
 
 The plots are made by `make plots` from `signoff sim` runs on commit f94afa0, whose circuit is that
-of D5 to D8, and the layouts by `make layout-png`.
+of D5 to D7 and S1 to S3, and the layouts by `make layout-png`.
 
 ## Verilog-A model
 
