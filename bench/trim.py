@@ -20,7 +20,6 @@ def _load(name):
     return module
 
 
-measure = _load("measure")
 model = _load("model")
 
 # Temperature grid at 1.8 V. A 5 C step misses 27 C, so V_REF at 27 C comes from a run of its own;
@@ -50,21 +49,11 @@ class TrimError(Exception):
 # Reading
 
 def read_columns(path, least):
-    """Temperature and V_REF from a wrdata file (wr_singlescale, wr_vecnames) of at least least rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise TrimError(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines or lines[0].split() != SWEEP_HEADER:
-        raise TrimError(f"{path}:1: expected the columns {' '.join(SWEEP_HEADER)}, found {lines[0].strip() if lines else 'nothing'!r}")
+    """Temperature and V_REF from a wrdata file of at least least rows, read as the model bench reads one."""
     try:
-        rows = measure.read_rows(path, lines[1:], len(SWEEP_HEADER))
-    except measure.MeasureError as error:
+        return model.read_table(path, SWEEP_HEADER, least)
+    except model.ModelError as error:
         raise TrimError(str(error)) from None
-    if len(rows) < least:
-        raise TrimError(f"{path}: {len(rows)} rows, expected at least {least}")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
 
 
 def read_curve(sweep_path, centre_path, first=T_FIRST, last=T_LAST, step=T_STEP, centre=T_CENTRE):
