@@ -74,8 +74,9 @@ The runs, each on the commit named:
 | D6 | `signoff sim signoff/liaison_ref.toml trim --corner C --samples 30` at tt and at slow | 131925c |
 | D7 | `make cards`: the model bench at tt, slow and fast, and the cards in model/ | 2aecbb6 |
 
-CI repeats S1 to S3 on every landing; each ended SIGNOFF PASS on 06ffc6e, and the commits after it
-change only this datasheet, the README and the text of signoff/pending. S1 also runs the trim and
+CI repeats S1 to S3 on every landing; each ended SIGNOFF PASS on 06ffc6e. The commits after it
+change this datasheet, the README and the text of signoff/pending, and in 2d63b4c the way the trim
+bench reads its files, after which its tt run reads the same figures as D5. S1 also runs the trim and
 model rows and gives the same figures as D5 to D7, which print more than S1 does: every code, and
 every mismatch sample.
 
