@@ -329,17 +329,31 @@ def _pd_slow(folder, args):
     }
 
 
+def held(time, value, level, start):
+    """How long value stays above level from its first rise after start to its last fall; 0 when it never rises."""
+    times, values = window(time, value - np.broadcast_to(level, value.shape), start, time[-1])
+    if values[0] > 0:
+        raise MeasureError(f"the signal is already above its threshold at {start:.6g} s")
+    if not (values > 0).any():
+        return 0.0
+    return last_fall(times, values, 0.0) - crossing(times, values, 0.0, start, rising=True)
+
+
 def _pd_pulse(folder, args):
     settled = _settled(folder, args)
-    pulse_end = read_marks(folder / "marks.txt", ["pulse_end"])["pulse_end"]
+    marks = read_marks(folder / "marks.txt", ["pulse_start", "pulse_end"])
     wave = read_wave(folder / "pd_pulse.txt", args.max_step)
     time, vref = wave["time"], column(wave, VREF, "pd_pulse.txt")
     limit = args.limit_us * 1e-6
 
+    # held_us tells a pulse that the Schmitt buffer ignored (0) from one that it stretched into a whole power-down
+    buffered, supply = column(wave, BUFFERED_PD, "pd_pulse.txt"), column(wave, SUPPLY_VOLTAGE, "pd_pulse.txt")
+
     # A pulse that never moves V_REF out of the band wakes in no time
     return {
-        "wake_us": settling_time(time, vref, settled, pulse_end, limit, may_hold=True) * 1e6,
-        "overshoot_mv": overshoot(time, vref, settled, pulse_end, limit) * 1e3,
+        "wake_us": settling_time(time, vref, settled, marks["pulse_end"], limit, may_hold=True) * 1e6,
+        "overshoot_mv": overshoot(time, vref, settled, marks["pulse_end"], limit) * 1e3,
+        "held_us": held(time, buffered, supply / 2, marks["pulse_start"]) * 1e6,
     }
 
 

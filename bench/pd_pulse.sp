@@ -5,6 +5,11 @@ xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref
 .include conditions.inc
 
 .param vdd=1.8
+
+* The start-up's kicks are spikes of about 0.1 us, which the default truncation-error control (trtol 7)
+* steps over at the 50 ns maximum step, so runs from one state scattered by up to 25 mV. trtol 1 repeats
+* within about 1 mV and costs no more.
+.option trtol=1
 .param t_pulse=200u t_width=0.2u t_edge=1n
 .param pulse_end={t_pulse + t_edge + t_width}
 .csparam pulse_end={pulse_end} t_pulse={t_pulse} t_width={t_width} t_end={pulse_end + 60u}
@@ -17,7 +22,7 @@ xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vref vdd#branch
+save vref vdd#branch vdd xref.xsplit.pdh
 
 * settled run, pd low throughout
 * measure.py rejects gaps wider than the 50 ns maximum step
@@ -53,10 +58,11 @@ if woken_core lt idd_min or woken_core gt idd_max or woken_vref le vref_min
 end
 
 if $?core_off eq 0
-  wrdata pd_pulse.txt v(vref) i(vdd)
+  wrdata pd_pulse.txt v(vref) i(vdd) v(vdd) v(xref.xsplit.pdh)
   setplot $settled_plot
   wrdata settled.txt v(vref) i(vdd)
-  echo "pulse_end $&pulse_end" > marks.txt
+  echo "pulse_start $&t_pulse" > marks.txt
+  echo "pulse_end $&pulse_end" >> marks.txt
 end
 .endc
 

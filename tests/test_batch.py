@@ -98,14 +98,16 @@ def test_at_most_three_runs_at_once(monkeypatch):
 
 
 def test_corners_of_the_configurations():
-    assert len(crossings.CROSSINGS) == 12
+    assert len(crossings.CROSSINGS) == 21
+    assert crossings.CROSSINGS["sf_low_cold_1v98"] == ("sf", "low", 1.98, -40)
+    assert crossings.CROSSINGS["ff_high_cold"] == ("ff", "high", 1.4, -40)
     assert crossings.CROSSINGS["ff_low_cold"] == ("ff", "low", 1.4, -40)
     assert crossings.CROSSINGS["sf_high_hot"] == ("sf", "high", 1.4, 125)
     assert crossings.CROSSINGS["ss_low_cold"] == ("ss", "low", 1.4, -40)
     assert crossings.CROSSINGS["ff_low_hot"] == ("ff", "low", 1.4, 125)
     assert list(crossings.PD_CORNERS) == ["tt", "slow", "fast"]
     assert list(spread.CASES) == ["tt", "tt_low", "tt_high", "ss_nominal", "ff_nominal", "sf_nominal", "fs_nominal"]
-    assert len(crossings.cases()) == 12 * 5 + 3 * 2 + 3 + 15
+    assert len(crossings.cases()) == 21 * 5 + 3 * 2 + 3 + 24
     assert ("uvlo", "ss_high_hot") in crossings.cases() and ("uvlo", "tt") in crossings.cases()
     assert ("pd_pulse", "slow", "t_width=5e-8") in crossings.cases()
     assert ("pd_pulse", "slow", "t_width=2e-7") in crossings.cases() and ("pd_pulse", "slow") not in crossings.cases()

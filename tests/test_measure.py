@@ -378,21 +378,48 @@ def test_cli_pd_slow_release_before_the_edge(tmp_path):
     assert code != 0 and out == "" and "before the falling edge" in err
 
 
+PULSE_MARKS = "pulse_start 0.0002\npulse_end 0.0002002\n"
+
+
 def test_cli_pd_pulse(tmp_path):
     lay_out(tmp_path, settled="wave_settled.txt", pd_pulse="wave_pd_pulse.txt")
-    (tmp_path / "marks.txt").write_text("pulse_end 0.0002002\n")
+    (tmp_path / "marks.txt").write_text(PULSE_MARKS)
     code, out, _ = run_cli(tmp_path, "pd_pulse")
     assert code == 0
     assert figures(out) == {"wake_us": pytest.approx(9.8 + math.sqrt(math.log(15 / 2)), rel=0.01),
-                            "overshoot_mv": pytest.approx(14.97, abs=0.01)}
+                            "overshoot_mv": pytest.approx(14.97, abs=0.01), "held_us": pytest.approx(1.5, abs=1e-3)}
 
 
 def test_cli_pd_pulse_left_alone(tmp_path):
     lay_out(tmp_path, settled="wave_settled.txt", pd_pulse="wave_pd_pulse_held.txt")
-    (tmp_path / "marks.txt").write_text("pulse_end 0.0002002\n")
+    (tmp_path / "marks.txt").write_text(PULSE_MARKS)
     code, out, _ = run_cli(tmp_path, "pd_pulse")
     assert code == 0
-    assert figures(out) == {"wake_us": 0, "overshoot_mv": pytest.approx(0, abs=1e-3)}
+    assert figures(out) == {"wake_us": 0, "overshoot_mv": pytest.approx(0, abs=1e-3), "held_us": 0}
+
+
+def test_held_known_answer_and_start():
+    data = measure.read_wave(CASES / "wave_pd_pulse.txt")
+    time, buffered, half = data["time"], data["v(xref.xsplit.pdh)"], data["v(vdd)"] / 2
+    assert measure.held(time, buffered, half, 200e-6) == pytest.approx(1.5e-6, abs=1e-9)
+    # the ramp's own assertion ends before the pulse, and from inside it the signal is already high
+    with pytest.raises(measure.MeasureError, match="already above"):
+        measure.held(time, buffered, half, 5e-6)
+
+
+def test_held_never_falling_fails():
+    data = measure.read_wave(CASES / "wave_pd_pulse_stuck.txt")
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.held(data["time"], data["v(xref.xsplit.pdh)"], data["v(vdd)"] / 2, 200e-6)
+
+
+def test_cli_pd_pulse_without_the_buffer_fails(tmp_path):
+    lay_out(tmp_path, settled="wave_settled.txt", pd_pulse="wave_pd_pulse.txt")
+    text = (tmp_path / "pd_pulse.txt").read_text().replace("v(xref.xsplit.pdh)", "v(xref.xsplit.pde)")
+    (tmp_path / "pd_pulse.txt").write_text(text)
+    (tmp_path / "marks.txt").write_text(PULSE_MARKS)
+    code, out, err = run_cli(tmp_path, "pd_pulse")
+    assert code != 0 and out == "" and "no column v(xref.xsplit.pdh)" in err
 
 
 def test_cli_spread(tmp_path):
@@ -465,7 +492,7 @@ def test_cli_failures_print_no_figure(tmp_path, files, command):
     if command == "pd_slow":
         shutil.copy(CASES / "wave_pd_slow_marks.txt", tmp_path / "marks.txt")
     elif command != "supply":
-        (tmp_path / "marks.txt").write_text("release 1e-05\nramp_start 0\nramp_end 1e-05\npulse_end 0.0002002\n")
+        (tmp_path / "marks.txt").write_text("release 1e-05\nramp_start 0\nramp_end 1e-05\npulse_start 0.0002\npulse_end 0.0002002\n")
     code, out, err = run_cli(tmp_path, command)
     assert code != 0
     assert out == ""

@@ -117,11 +117,19 @@ def write_all(folder):
           header=("time", "v(vref)", "i(vdd)", "v(vdd)", "v(xref.xsplit.pdh)"))
     (out / "wave_pd_slow_marks.txt").write_text("power_down_start 8e-05\npower_down_stop 0.0001\nfall_start 0.0001\n")
 
-    # pd pulse ending at 200.2 us, then tau 1 us and a 15 mV peak at 210 us, and a pulse that leaves V_REF alone
+    # pd pulse from 200 us to 200.2 us, then tau 1 us and a 15 mV peak at 210 us, and a pulse that leaves V_REF
+    # alone. The buffered pd is high through the supply's ramp to 10 us, and again from 200.05 to 201.55 us with
+    # 0.1 us edges, so it is held 1.5 us; the ignored pulse never asserts it. A third run's buffer never falls.
     t = grid(260e-6)
     vref = np.where(t < 200e-6, 0.5, exponential(t, 200.2e-6, 1e-6)) + 0.015 * np.exp(-((t - 210e-6) / 1e-6) ** 2)
-    write("wave_pd_pulse.txt", [t, vref])
-    write("wave_pd_pulse_held.txt", [t, np.full_like(t, 0.5)])
+    vdd = np.full_like(t, 1.8)
+    ramp = np.where(t < 10e-6, 1.8, 0.0)
+    buffered = np.maximum(ramp, np.interp(t, [200e-6, 200.1e-6, 201.5e-6, 201.6e-6], [0, 1.8, 1.8, 0], left=0, right=0))
+    header = ("time", "v(vref)", "i(vdd)", "v(vdd)", "v(xref.xsplit.pdh)")
+    write("wave_pd_pulse.txt", [t, vref, np.full_like(t, -8e-6), vdd, buffered], header=header)
+    write("wave_pd_pulse_held.txt", [t, np.full_like(t, 0.5), np.full_like(t, -8e-6), vdd, ramp], header=header)
+    stuck = np.maximum(ramp, np.where(t > 200.05e-6, 1.8, 0.0))
+    write("wave_pd_pulse_stuck.txt", [t, vref, np.full_like(t, -8e-6), vdd, stuck], header=header)
 
     # Supply dip from 20 us, supply back at 42 us, run to 102 us. V_REF falls to 0.1 V in the dip, climbs
     # to 0.8 V on the rising edge and decays with tau 2 us: 300 mV over, within 2 mV 1 + 2 ln 150 us after the return.
