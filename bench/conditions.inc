@@ -20,6 +20,12 @@
 .param pd_high=0 pd_low=0 pd_assert=1 pd_assert_edge=1n pd_release=2 pd_release_edge=1n
 .param trim_code=8
 
+* Operating-point hint for the enabled state. From an all-zero guess, Newton, gmin and source
+* stepping all fail at ff, -40 C and 1.8 V, and the transient fallback follows the supply's ramp
+* from 0 V, so a DC sweep would start from a state with no supply. The loop bench's split instance
+* has none of these names, and ngspice passes over them there; it converges without them.
+.nodeset v(xref.xsplit.pdl)=1.8 v(xref.xsplit.pdh)=0 v(xref.xsplit.xpd.t)=1.8 v(xref.xsplit.xpd.j)=1.8 v(xref.xsplit.xpd.a)=0
+
 * core conduction bounds, enabled
 .csparam idd_min=3u idd_max=40u vref_min=0.3
 

@@ -13,7 +13,7 @@ xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref
 .control
 set num_threads=1
 save vref xref.vg xref.xsplit.x xref.xsplit.z xref.xsplit.na xref.xsplit.nb xref.xsplit.s xref.xsplit.k
-+ xref.xsplit.pdh xref.xsplit.uv xref.xsplit.xcore.n8 xref.xsplit.xcore.t4 xref.xsplit.xamp.m xref.xsplit.xamp.tail
++ xref.xsplit.pdh xref.xsplit.uv xref.xsplit.xcore.n8 xref.xsplit.xcore.t4 xref.xsplit.m xref.xsplit.tail
 + xref.xsplit.xstartup.c xref.xsplit.xstartup.pt xref.xsplit.xstartup.u3 xref.xsplit.xstartup.kt xref.xsplit.xstartup.k3
 + xref.xsplit.xuvlo.b xref.xsplit.xuvlo.d xref.xsplit.xuvlo.p1 xref.xsplit.xpd.t
 
@@ -37,8 +37,8 @@ else
   meas tran nb_v find v(xref.xsplit.nb) at=$&before
   meas tran n8_v find v(xref.xsplit.xcore.n8) at=$&before
   meas tran t4_v find v(xref.xsplit.xcore.t4) at=$&before
-  meas tran m_v find v(xref.xsplit.xamp.m) at=$&before
-  meas tran tail_v find v(xref.xsplit.xamp.tail) at=$&before
+  meas tran m_v find v(xref.xsplit.m) at=$&before
+  meas tran tail_v find v(xref.xsplit.tail) at=$&before
   meas tran s_v find v(xref.xsplit.s) at=$&before
   meas tran c_v find v(xref.xsplit.xstartup.c) at=$&before
   meas tran pt_v find v(xref.xsplit.xstartup.pt) at=$&before

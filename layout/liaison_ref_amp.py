@@ -44,7 +44,7 @@ GROUP_GAP = 3.0
 SPINES = ["vss", "vdd", "na", "nb", "tail", "m", "x", "z", "vg", "k"]
 SPINE_PITCH = 1.0
 SPINE_WIDTH = 0.5
-PORTS = ["vdd", "vss", "na", "nb", "vg", "x", "k", "z"]
+PORTS = ["vdd", "vss", "na", "nb", "vg", "x", "k", "z", "m", "tail"]
 
 
 def read_schematic(text):

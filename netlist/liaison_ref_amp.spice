@@ -1,5 +1,7 @@
 * liaison_ref_amp: two-stage Miller amplifier, both internal nodes referred to vdd
-.subckt liaison_ref_amp vdd vss na nb vg x k z
+* m and tail are ports so that the power-down cell can set them, because each is held only by leakage
+* while the pair's gates sit at vss.
+.subckt liaison_ref_amp vdd vss na nb vg x k z m tail
 
 * tail, two copies of M5 so that it tracks the core current
 XMT1 tail na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

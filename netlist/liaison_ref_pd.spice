@@ -1,5 +1,5 @@
 * liaison_ref_pd: pd and the supervisor joined, a 1 us hold, one Schmitt buffer, every power-down switch
-.subckt liaison_ref_pd vdd vss pd uv pde pdh vg x vref na s z
+.subckt liaison_ref_pd vdd vss pd uv pde pdh pdl vg x vref na nb s z m tail
 
 * pd restored to the rails, so that a pd low level of a few tenths of a volt turns on no switch
 XMIP1 pdn pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,9 +56,15 @@ XMNR vref pdh vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMNA na pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNS s pdh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Operating-point hint for the enabled state. From an all-zero guess, Newton, gmin and source
-* stepping all fail at ff, -40 C and 1.8 V, and the transient fallback follows the supply's
-* ramp from 0 V, so a DC sweep would start from a state with no supply.
-.nodeset v(pdl)=1.8 v(pdh)=0 v(t)=1.8 v(j)=1.8 v(a)=0
+* nb to vss, because it otherwise keeps charge for microseconds behind R2 and M8. Long, so that
+* its leakage into R2's node stays near 20 pA at ff and 125 C.
+XMNB nb pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* The amplifier's mirror gate and tail to vdd. Each is held only by leakage with the pair's gates
+* at vss, and tail cannot go to vss instead, because the native pair conducts at zero V_GS (75 nA
+* each at ff and 125 C). Long, because a 1/0.15 pfet_01v8 leaks 0.16 uA into m at ff and 125 C
+* when it is off, which would unbalance the mirror.
+XMPM m pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT tail pdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends liaison_ref_pd

@@ -1,5 +1,5 @@
 * liaison_ref_startup: current-limited injector on vg, released by a copy of the core current
-.subckt liaison_ref_startup vdd vss vg x s pdh k
+.subckt liaison_ref_startup vdd vss vg x s pdh pdl k
 
 * Pull-up on s, six pfet_01v8_lvt of 0.42/20 in series: 50 to 350 nA over corners and supply
 * (0.17 uA at tt), which then flows through the released sense. Opened in power-down.
@@ -10,6 +10,9 @@ XMU4 u4 vss u3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.
 XMU5 u5 vss u4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMU6 pt vss u5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMUS s pdh pt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The stack's foot to vdd in power-down. Opened at its foot, the stack's gate capacitance charges
+* toward vdd with about 1 us, so pt would hold a charge that depends on the power-down's length.
+XMPU pt pdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Core copy, a quarter of a mirror unit, into its own res_high_po string. V(c) is the copy
 * current times a resistor of the core's kind, so it rises with the core current and settles
@@ -60,5 +63,10 @@ XMK5 k5 vss k4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.
 XMK6 kt vss k5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKS k pdh kt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMKD k k vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* In power-down k goes to vss and the stack's foot to vdd. A diode-held k otherwise falls about
+* 60 mV a decade for as long as the power-down lasts.
+XMKC k pdh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKU kt pdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends liaison_ref_startup
