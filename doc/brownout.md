@@ -46,6 +46,16 @@ The dips run at the sign-off corners and, with a 20 µs hold, at the sf and fs c
 | fs_high_cold | fs | high | 1.4 | -40 |
 | fs_high_hot | fs | high | 1.4 | 125 |
 
+## Power-downs of every length
+
+bench/pd_length.py runs the pd_pulse testbench at the sign-off corners and at every crossing of
+bench/crossings.toml, those at 1.98 V included, with pulses of 1 ns to 100 µs on the settled reference
+(1 ns edges). Each pulse either leaves the Schmitt buffer alone or is stretched by the hold into a
+power-down of about 1 µs or more, so every length must wake as a power-down held from power-up does.
+pd_pulse also prints how long the buffered pd (pdh) stayed high. The pd_state testbench reads the
+nodes that can keep charge across a power-down just before the switches let go, after 10 ns and
+after 3 ms of power-down. The limits are the project's 25 mV overshoot and the specification's 20 µs wake-up.
+
 <!-- section before -->
 ## Before the fix
 
@@ -483,3 +493,112 @@ Every run printed every figure.
 
 Runs: 723. Runs without a figure: 0. Runs with a figure outside its limit: 0.
 <!-- end of section after -->
+
+<!-- section lengths_before -->
+## Power-downs of every length, before the fix
+
+This sweep ran on commit becc5ac with `PD_LENGTH_WORKERS=4 python3 bench/pd_length.py --section lengths_before 'Power-downs of every length, before the fix'`, each signoff sim call on one core in a folder
+of its own under build/pd_length/:
+
+    signoff sim bench/crossings.toml BENCH --corner NAME --samples 0 -j 1 --at t_width=1e-09,...,0.0001
+
+signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_uvlo, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
+
+### Node voltages at release, sf_low_cold_1v98
+
+pd_state reads each node 30 ns before the buffered pd falls, after pulses of 10 ns and 3 ms.
+
+| Node | Cell | Set in power-down by | after 10 ns (V) | after 3 ms (V) |
+|---|---|---|---|---|
+| power-down, pdh high |  |  | 0.9339 µs | 3001 µs |
+| vref | core | XMNR to vss | -0.000 | 0.000 |
+| vg | core and amplifier | XMPG to vdd | 1.980 | 1.980 |
+| x | amplifier | XMPX to vdd | 1.980 | 1.980 |
+| z (Cc's far plate) | amplifier | XMPZ to vdd | 1.980 | 1.980 |
+| na | core | XMNA to vss | -0.000 | 0.000 |
+| nb | core | nothing: decays through R2, and R1 with M8 | 0.115 | 0.000 |
+| n8 (R1's foot on M8) | core | nothing: decays with nb | 0.127 | 0.000 |
+| t4 (top of R2's trim) | core | nothing: decays with nb | 0.012 | 0.000 |
+| m (mirror gate) | amplifier | nothing: held by the XMLA diode against the pair's leakage | 1.346 | 1.631 |
+| tail | amplifier | nothing: charged by the native pair's leakage | 0.239 | 0.210 |
+| s | start-up | XMNS to vss | -0.000 | -0.000 |
+| c (copy string) | start-up | XMNC to vss | 0.000 | 0.000 |
+| pt (foot of the pull-up stack) | start-up | nothing: charges toward vdd through the stack | 1.871 | 1.980 |
+| u3 (middle of that stack) | start-up | nothing: charges toward vdd through the stack | 1.904 | 1.980 |
+| k (keep-alive gate) | start-up | nothing: held by the XMKD diode with its stack cut | 0.345 | 0.167 |
+| kt (foot of the keep-alive stack) | start-up | nothing: charges toward vdd through the stack | 1.872 | 1.980 |
+| k3 (middle of that stack) | start-up | nothing: charges toward vdd through the stack | 1.904 | 1.980 |
+| b (bias gate) | supervisor | nothing: held by the XMBD diode with its bias cut by pde | 0.519 | 0.517 |
+| d (sense) | supervisor | XMDC to vss while pde is high | 1.909 | 1.910 |
+| p1 (sense stack) | supervisor | nothing: follows vdd through XMPE while it conducts | 1.943 | 1.944 |
+| uv | supervisor | driven by its output stage | 0.003 | -0.010 |
+| t (hold) | power-down | XMTP to vss, then RT from j | 1.175 | 1.187 |
+
+### Overshoot (mV) after a pd pulse of each length
+
+| Corner | 1 ns | 2 ns | 5 ns | 10 ns | 50 ns | 300 ns | 1 µs | 3 µs | 10 µs | 30 µs | 100 µs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.629 | 2.51 | 2.427 | 2.55 | 2.462 | 2.318 | 2.122 | 1.95 | 1.773 | 1.63 | 1.469 |
+| slow | 1.488 | 1.525 | 1.525 | 1.514 | 1.524 | 1.545 | 4.237 | 5.863 | 3.861 | 2.238 | 1.469 |
+| fast | 0.8921 | 2.155e-05 | 0.001997 | 4.086e-05 | 9.26e-06 | 1.496e-05 | 1.802e-05 | 4.88e-06 | 0.000137 | 1.595e-05 | 3.565e-05 |
+| sf_low_cold | 1.135 | 1.153 | 1.09 | 0.001481 | 5.503e-05 | 0.002637 | 0.006892 | 0.06155 | 0.08106 | 0.2051 | 0.2276 |
+| sf_low_hot | 12.75 | 12.66 | 12.82 | 12.79 | 12.69 | 12.8 | 12.83 | 13 | 12.95 | 12.73 | 12.59 |
+| sf_high_cold | 0.9022 | 0.8844 | 0.8709 | 3.74e-06 | 7.88e-06 | 6.4e-07 | 1.162e-05 | 3.83e-06 | 4.57e-06 | 4.91e-06 | 1.964e-05 |
+| sf_high_hot | 2.337 | 2.428 | 2.325 | 2.283 | 2.248 | 2.03 | 1.525 | 0.8894 | 0.803 | 0.736 | 0.6915 |
+| fs_low_cold | 1.378 | 1.369 | 0.9451 | 0.9348 | 0.8263 | 0.6832 | 0.2418 | 0.1588 | 0.1326 | 0.08035 | 0.05419 |
+| fs_low_hot | 4.69 | 4.679 | 4.625 | 4.691 | 4.609 | 4.572 | 4.402 | 4.252 | 4.268 | 4.205 | 4.212 |
+| fs_high_cold | 1.048 | 1.044 | 0.5248 | 0.5243 | 0.5183 | 0.5476 | 0.5659 | 0.6441 | 0.6206 | 0.5969 | 0.5825 |
+| fs_high_hot | 0.8415 | 0.8606 | 0.4149 | 0.4156 | 0.408 | 0.3988 | 0.3806 | 0.3571 | 0.3583 | 0.3457 | 0.3499 |
+| sf_low_cold_1v98 | 14.84 | 15.22 | 14.82 | 14.89 | 14.67 | 14.03 | 13.41 | 12.3 | 10.91 | 9.504 | **36.73** |
+| sf_low_hot_1v98 | 2.755 | 2.846 | 2.744 | 2.838 | 2.616 | 2.049 | 1.302 | 0.9898 | 0.7292 | 0.6038 | 0.4873 |
+| sf_high_cold_1v98 | 10.96 | 11.04 | 11.01 | 10.82 | 10.69 | 10.64 | 10.19 | 10.29 | 9.657 | 9.076 | 8.614 |
+| sf_high_hot_1v98 | 0.7103 | 0.001103 | 0.004956 | 0.0009704 | 0.0004998 | 0.0003398 | 0.0001095 | 0.0002473 | 0.0006467 | 0.0004582 | 0.0003849 |
+| fs_low_cold_1v98 | 10.6 | 10.68 | 10.36 | 10.34 | 10.52 | 10.3 | 9.68 | 9.382 | 8.993 | 8.477 | 8.05 |
+| fs_low_hot_1v98 | 0.992 | 4.513e-05 | 3.264e-05 | 0.0001253 | 0 | 3.98e-05 | 0 | 7.747e-05 | 0.0003001 | 0.0002153 | 1.04e-05 |
+| fs_high_cold_1v98 | 0.9625 | 0.5138 | 0.5393 | 0.5428 | 0.5234 | 0.4773 | 0.4879 | 0.4519 | 0.4041 | 0.3165 | 0.2556 |
+| fs_high_hot_1v98 | 0.6419 | 0.0003225 | 3.49e-06 | 0.0001462 | 4.994e-05 | 0 | 0 | 1.458e-05 | 0.0002014 | 7.13e-06 | 2.166e-05 |
+| ss_low_cold | 1.344 | 1.169 | 1.31 | 0.2303 | 0.1669 | 0.421 | 0.5121 | 0.2866 | 0.1667 | 0.181 | 0.1319 |
+| ff_low_hot | 13.17 | 13.22 | 13.22 | 13.21 | 13.24 | 13.12 | 11.55 | 16.03 | 15.91 | 15.98 | 15.93 |
+| ff_low_cold | 2.161 | 1.882 | 1.894 | 1.902 | 1.974 | 2.193 | 2.515 | 2.779 | 3.484 | 3.876 | 4.26 |
+| ff_high_cold | 0.9029 | 0.896 | 3.063e-05 | 2.083e-05 | 8.76e-06 | 2.526e-05 | 6.28e-06 | 4.62e-06 | 1.459e-05 | 2.099e-05 | 3.195e-05 |
+| ss_high_hot | 7.41 | 7.329 | 7.4 | 7.412 | 7.42 | 7.157 | 6.785 | 6.335 | 5.879 | 5.407 | 5.211 |
+
+### Buffered pd held (µs) / wake-up (µs)
+
+A held time of 0 is a pulse that the Schmitt buffer ignored.
+
+| Corner | 1 ns | 2 ns | 5 ns | 10 ns | 50 ns | 300 ns | 1 µs | 3 µs | 10 µs | 30 µs | 100 µs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.309 / 6.803 | 1.319 / 6.755 | 1.29 / 6.692 | 1.315 / 6.756 | 1.373 / 6.752 | 1.631 / 6.689 | 2.293 / 6.53 | 4.275 / 5.481 | 11.31 / 5.566 | 31.27 / 5.567 | 101.3 / 5.622 |
+| slow | 1.851 / 7.873 | 1.882 / 7.891 | 1.882 / 7.888 | 1.888 / 7.891 | 1.979 / 7.941 | 2.208 / 7.915 | 2.876 / 9.802 | 4.863 / 10 | 11.84 / 9.59 | 31.84 / 9.043 | 101.9 / 7.769 |
+| fast | 1.047 / 6.571 | 1.027 / 6.553 | 1.047 / 6.596 | 1.043 / 6.568 | 1.099 / 6.588 | 1.347 / 6.629 | 2.057 / 6.692 | 4.021 / 6.699 | 11.02 / 6.714 | 31.02 / 6.722 | 101 / 6.752 |
+| sf_low_cold | 1.061 / 6.11 | 1.041 / 6.094 | 1.109 / 6.181 | 1.143 / 6.163 | 1.165 / 6.183 | 1.435 / 6.132 | 2.112 / 6.067 | 4.077 / 5.936 | 11.09 / 5.942 | 31.08 / 5.882 | 101.1 / 5.888 |
+| sf_low_hot | 1.005 / 8.215 | 1.017 / 8.231 | 0.9991 / 8.211 | 1.032 / 8.238 | 1.071 / 8.241 | 1.35 / 8.293 | 2.035 / 8.324 | 4.015 / 8.38 | 10.99 / 8.395 | 31.03 / 8.461 | 101 / 8.465 |
+| sf_high_cold | 1.788 / 9.627 | 1.766 / 9.602 | 1.836 / 9.664 | 1.852 / 9.673 | 1.888 / 9.691 | 2.139 / 9.687 | 2.819 / 9.651 | 4.791 / 9.614 | 11.82 / 9.64 | 31.77 / 9.606 | 101.8 / 9.657 |
+| sf_high_hot | 1.691 / 10.73 | 1.675 / 10.77 | 1.714 / 10.73 | 1.724 / 10.71 | 1.781 / 10.7 | 2.005 / 10.39 | 2.723 / 9.256 | 4.672 / 9.48 | 11.67 / 9.546 | 31.73 / 9.641 | 101.7 / 9.679 |
+| fs_low_cold | 1.144 / 4.89 | 1.167 / 4.916 | 1.209 / 4.963 | 1.196 / 4.948 | 1.275 / 5.001 | 1.53 / 5.025 | 2.219 / 5.15 | 4.172 / 5.21 | 11.19 / 5.279 | 31.18 / 5.347 | 101.2 / 5.394 |
+| fs_low_hot | 1.12 / 8.544 | 1.093 / 8.52 | 1.154 / 8.56 | 1.158 / 8.568 | 1.206 / 8.555 | 1.422 / 8.489 | 2.137 / 8.42 | 4.148 / 8.358 | 11.12 / 8.326 | 31.13 / 8.331 | 101.1 / 8.337 |
+| fs_high_cold | 1.919 / 8.079 | 1.993 / 8.155 | 1.971 / 8.134 | 1.992 / 8.146 | 2.072 / 8.19 | 2.298 / 8.159 | 2.986 / 8.142 | 4.959 / 8.107 | 11.92 / 8.091 | 31.95 / 8.145 | 102 / 8.189 |
+| fs_high_hot | 1.869 / 10.42 | 1.9 / 10.45 | 1.908 / 10.45 | 1.906 / 10.44 | 1.961 / 10.46 | 2.183 / 10.42 | 2.909 / 10.43 | 4.927 / 10.43 | 11.89 / 10.39 | 31.91 / 10.41 | 101.9 / 10.39 |
+| sf_low_cold_1v98 | 0.9488 / 5.45 | 0.8894 / 5.408 | 0.9585 / 5.447 | 0.964 / 5.458 | 1.01 / 5.461 | 1.232 / 5.415 | 1.933 / 5.43 | 3.957 / 5.421 | 10.9 / 5.335 | 30.93 / 5.321 | 101 / 5.868 |
+| sf_low_hot_1v98 | 0.9671 / 6.179 | 0.9505 / 6.181 | 0.9822 / 6.186 | 0.9595 / 6.175 | 1.02 / 6.138 | 1.276 / 5.856 | 1.976 / 5.15 | 3.99 / 5.249 | 10.99 / 5.35 | 30.99 / 5.424 | 101 / 5.446 |
+| sf_high_cold_1v98 | 1.548 / 7.786 | 1.526 / 7.772 | 1.541 / 7.776 | 1.605 / 7.823 | 1.651 / 7.82 | 1.902 / 7.821 | 2.549 / 7.732 | 4.589 / 7.79 | 11.57 / 7.729 | 31.53 / 7.668 | 101.6 / 7.716 |
+| sf_high_hot_1v98 | 1.632 / 9.047 | 1.613 / 9.028 | 1.663 / 9.084 | 1.64 / 9.047 | 1.719 / 9.101 | 1.95 / 9.095 | 2.662 / 9.155 | 4.628 / 9.148 | 11.66 / 9.208 | 31.63 / 9.229 | 101.7 / 9.286 |
+| fs_low_cold_1v98 | 0.9717 / 5.148 | 0.9761 / 5.158 | 1.016 / 5.176 | 0.97 / 5.12 | 1.051 / 5.17 | 1.301 / 5.157 | 1.992 / 5.1 | 4.009 / 5.102 | 11 / 5.054 | 30.99 / 5.001 | 101 / 4.975 |
+| fs_low_hot_1v98 | 1.027 / 6.768 | 1.055 / 6.805 | 1.086 / 6.874 | 1.084 / 6.861 | 1.088 / 6.805 | 1.373 / 6.906 | 2.062 / 6.948 | 4.058 / 6.973 | 11.07 / 6.973 | 31.04 / 6.97 | 101.1 / 7.01 |
+| fs_high_cold_1v98 | 1.643 / 6.017 | 1.664 / 6.036 | 1.684 / 6.049 | 1.657 / 6.016 | 1.712 / 6.029 | 1.998 / 6.088 | 2.645 / 6.038 | 4.687 / 6.108 | 11.64 / 6.118 | 31.69 / 6.246 | 101.7 / 6.334 |
+| fs_high_hot_1v98 | 1.783 / 11.42 | 1.756 / 11.4 | 1.809 / 11.45 | 1.819 / 11.45 | 1.871 / 11.46 | 2.121 / 11.47 | 2.808 / 11.46 | 4.774 / 11.42 | 11.78 / 11.44 | 31.79 / 11.45 | 101.8 / 11.47 |
+| ss_low_cold | 1.134 / 5.3 | 1.133 / 5.31 | 1.139 / 5.304 | 1.127 / 5.282 | 1.211 / 5.337 | 1.492 / 5.211 | 2.156 / 5.101 | 4.153 / 5.175 | 11.11 / 5.183 | 31.15 / 5.239 | 101.2 / 5.275 |
+| ff_low_hot | 1.058 / 8.709 | 1.077 / 8.73 | 1.096 / 8.748 | 1.097 / 8.743 | 1.159 / 8.763 | 1.404 / 8.753 | 2.081 / 8.651 | 4.084 / 8.537 | 11.09 / 8.512 | 31.07 / 8.492 | 101.1 / 8.485 |
+| ff_low_cold | 1.147 / 6.305 | 1.181 / 5.473 | 1.174 / 5.463 | 1.175 / 5.46 | 1.237 / 5.477 | 1.442 / 6.306 | 2.114 / 6.377 | 4.136 / 6.462 | 11.13 / 6.556 | 31.13 / 6.617 | 101.1 / 6.626 |
+| ff_high_cold | 1.914 / 9.46 | 1.922 / 9.466 | 1.903 / 9.467 | 1.958 / 9.506 | 1.961 / 9.488 | 2.252 / 9.525 | 2.885 / 9.442 | 4.863 / 9.42 | 11.85 / 9.404 | 31.85 / 9.406 | 101.9 / 9.412 |
+| ss_high_hot | 1.74 / 11.47 | 1.779 / 11.51 | 1.795 / 11.52 | 1.789 / 11.51 | 1.831 / 11.52 | 2.065 / 11.47 | 2.768 / 11.42 | 4.781 / 11.37 | 11.73 / 11.28 | 31.79 / 11.29 | 101.8 / 11.25 |
+
+The shortest pulse, 1 ns, asserted the buffer at every corner and crossing.
+
+### Runs without a figure
+
+Every run printed every figure.
+
+Runs: 266. Runs without a figure: 0. Runs with a figure outside its limit: 1.
+<!-- end of section lengths_before -->
