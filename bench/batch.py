@@ -24,6 +24,7 @@ class Run:
     fault: str = ""  # why the run gave no figures, or ""
     netlists: str = ""  # what signoff sim says it simulated, such as "Schematic of liaison_ref_amp"
     at: str = ""  # deck parameters set with --at, such as "t_width=5e-8" or "dip=0.6 dip_hold=2e-05", or ""
+    samples: list = dataclasses.field(default_factory=list)  # the post script's figures of each mismatch sample
 
 
 def corners(config):
@@ -55,10 +56,41 @@ def points(at):
     return [" ".join(f"{name}={value}" for (name, _), value in zip(found, values)) for values in combinations]
 
 
-def command(config, bench, corner, folder, at=""):
+def command(config, bench, corner, folder, at="", samples=0):
     # signoff sim empties and locks its --out folder, so every case gets a folder of its own
-    arguments = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", folder]
+    arguments = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples), "-j", "1", "--out", folder]
     return arguments + [part for word in at.split() for part in ("--at", word)]
+
+
+def read_samples(folder, bench, corner, count):
+    """The figures that a bench's post script printed in each of count mismatch samples, as a list of dicts."""
+    found = []
+    for number in range(1, count + 1):
+        path = ROOT / folder / "spec" / bench / f"{corner}_sample_{number}" / "post.log"
+        if not path.is_file():
+            raise ValueError(f"{path}: no such file")
+        figures = {}
+        for line in path.read_text().splitlines():
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if not match:
+                raise ValueError(f"{path}: not a 'name = number' line: {line.strip()!r}")
+            value = float(match[2])
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: not a finite number: {line.strip()!r}")
+            figures[match[1]] = value
+        if not figures:
+            raise ValueError(f"{path}: no figure")
+        found.append(figures)
+    return found
+
+
+def statistics(values):
+    """Mean, sample standard deviation, least and greatest of at least two values."""
+    if len(values) < 2:
+        raise ValueError(f"{len(values)} values, too few for a spread")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, min(values), max(values)
 
 
 def same_setting(printed, at):
@@ -112,36 +144,51 @@ def parse(bench, corner, folder, output, at=""):
     return run
 
 
-def simulate(config, bench, corner, folder, at=""):
-    """The runs of one signoff sim call, one for each point of its settings, each run on one core."""
-    arguments = command(config, bench, corner, folder, at)
+def simulate(config, bench, corner, folder, at="", samples=0):
+    """The runs of one signoff sim call, one for each point of its settings, each run on one core.
+
+    With samples, the call runs the nominal case and that many mismatch samples one after another, and the
+    run keeps each sample's figures; a setting that sweeps cannot be combined with samples.
+    """
+    if samples and len(points(at)) > 1:
+        raise ValueError("mismatch samples are run at one point of the settings only")
+    arguments = command(config, bench, corner, folder, at, samples)
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     wanted = points(at)
-    timeout = TIMEOUT * len(wanted)
+    timeout = TIMEOUT * len(wanted) * (1 + samples)
     try:
         result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
         return [Run(bench, corner, folder, fault=f"signoff sim ran over {timeout} s", at=point) for point in wanted]
-    return [parse(bench, corner, folder, result.stdout + result.stderr, point) for point in wanted]
+    runs = [parse(bench, corner, folder, result.stdout + result.stderr, point) for point in wanted]
+    if samples and not runs[0].fault:
+        try:
+            runs[0].samples = read_samples(folder, bench, corner, samples)
+        except ValueError as error:
+            runs[0].fault, runs[0].figures = str(error), {}
+    return runs
 
 
-def case_folder(base, bench, corner, at):
-    """base/BENCH.CORNER, then .NAME_VALUE for each setting, or .NAME for one that sweeps."""
-    return f"{base}/{bench}.{corner}" + "".join(f".{name}" if len(values) > 1 else f".{name}_{values[0]}" for name, values in settings(at))
+def case_folder(base, bench, corner, at, samples=0):
+    """base/BENCH.CORNER, then .NAME_VALUE for each setting, or .NAME for one that sweeps, and .samplesN with samples."""
+    return (f"{base}/{bench}.{corner}" + "".join(f".{name}" if len(values) > 1 else f".{name}_{values[0]}" for name, values in settings(at))
+            + (f".samples{samples}" if samples else ""))
 
 
 def run_all(config, cases, base, workers=WORKERS):
-    """Run each (bench, corner) or (bench, corner, at) of cases in a folder of its own under base, workers calls at a time.
+    """Run each (bench, corner), (bench, corner, at) or (bench, corner, at, samples) of cases in a folder of its own
+    under base, workers calls at a time.
 
     The runs come back in the order of the cases, and a case whose settings sweep gives one run for each point.
     """
-    cases = [(case[0], case[1], case[2] if len(case) > 2 else "") for case in cases]
+    cases = [(case[0], case[1], case[2] if len(case) > 2 else "", case[3] if len(case) > 3 else 0) for case in cases]
     folders = [case_folder(base, *case) for case in cases]
     if len(set(folders)) != len(folders):
         raise ValueError("two cases share a run folder")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, config, bench, corner, folder, *([at] if at else []))
-                   for (bench, corner, at), folder in zip(cases, folders)]
+        futures = [pool.submit(simulate, config, bench, corner, folder, at, samples) if samples
+                   else pool.submit(simulate, config, bench, corner, folder, *([at] if at else []))
+                   for (bench, corner, at, samples), folder in zip(cases, folders)]
         runs = []
         for future in futures:
             for run in future.result():

@@ -43,6 +43,12 @@ UVLO = [
 ]
 UVLO_CORNERS = {**PD_CORNERS, **CROSSINGS}
 
+# The release is highest cold, and there mismatch samples must keep it under 1.3 V at three sigma. The
+# bench sweeps vdd itself, so the cold corners at 1.98 V would repeat those at 1.4 V.
+SAMPLES = 30
+RELEASE_LIMIT = 1.3
+SPREAD_CORNERS = [name for name, (_, _, vdd, temp) in UVLO_CORNERS.items() if temp == -40 and vdd == 1.4]
+
 # The pulse of bench/pd_pulse.sp and a runt four times shorter. Each is set with --at, because the
 # pulse row of the sign-off configuration sweeps the width when none is given.
 PULSE = "t_width=2e-7"
@@ -59,10 +65,13 @@ def cases():
           for corner in PD_CORNERS for bench in dict.fromkeys(entry[0] for entry in PD)]
     runt = [("pd_pulse", corner, RUNT) for corner in PD_CORNERS]
     uvlo = [("uvlo", corner) for corner in UVLO_CORNERS]
-    return short + pd + runt + uvlo
+    spread = [("uvlo", corner, "", SAMPLES) for corner in SPREAD_CORNERS]
+    return short + pd + runt + uvlo + spread
 
 
 def key(run):
+    if run.samples:
+        return (run.bench, run.corner, "samples")
     return (run.bench, run.corner, run.at) if run.at else (run.bench, run.corner)
 
 
@@ -117,6 +126,35 @@ class Table:
         return lines
 
 
+def spread_rows(table, runs):
+    """The release's mean, sigma, least and greatest over the mismatch samples at each cold corner, and mean + 3 sigma."""
+    lines = ["| Corner | Samples | Release, mean (V) | σ (mV) | Least (V) | Greatest (V) | Mean + 3σ (V) | Hysteresis, least (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in SPREAD_CORNERS:
+        run = runs["uvlo", corner, "samples"]
+        if run.fault or len(run.samples) != SAMPLES:
+            text = run.fault or f"{len(run.samples)} samples, not {SAMPLES}"
+            table.broken += 1
+            lines.append(f"| {corner} | failed ({table.note(f'uvlo at {corner} with {SAMPLES} samples: {text} (run folder {run.folder})')}) |")
+            continue
+        try:
+            mean, sigma, least, greatest = batch.statistics([sample["release_v"] for sample in run.samples])
+            hysteresis = min(sample["hysteresis_mv"] for sample in run.samples)
+        except (KeyError, ValueError) as error:
+            table.broken += 1
+            lines.append(f"| {corner} | no figure ({table.note(f'uvlo at {corner}: a sample lacks {error} (run folder {run.folder})')}) |")
+            continue
+        cells = [f"{mean:.4f}", f"{sigma * 1e3:.1f}", f"{least:.4f}"]
+        for value in (greatest, mean + 3 * sigma):
+            if value > RELEASE_LIMIT:
+                table.missed += 1
+                cells.append(f"**{value:.4f} miss**")
+            else:
+                cells.append(f"{value:.4f}")
+        lines.append(f"| {corner} | {len(run.samples)} | " + " | ".join(cells) + f" | {hysteresis:.1f} |")
+    return lines
+
+
 def corner_rows(corners):
     lines = ["| Corner | Process | R and C | Supply (V) | Temperature (°C) |", "|---|---|---|---|---|"]
     lines += [f"| {name} | {process} | {passives} | {vdd:g} | {temp:g} |" for name, (process, passives, vdd, temp) in corners.items()]
@@ -129,6 +167,7 @@ def write(runs):
     pd = table.rows(runs, PD, PD_CORNERS, {"pd_pulse": PULSE})
     runt = table.rows(runs, PD_RUNT, PD_CORNERS, RUNT)
     uvlo = table.rows(runs, UVLO, UVLO_CORNERS)
+    spread = spread_rows(table, runs)
     limits = ["| Figure | Bench | Limit |", "|---|---|---|"]
     limits += [f"| {heading} ({unit}) | {bench} | {limit_text(least, most)} |" for bench, _, heading, unit, least, most in SHORT + PD + PD_RUNT + UVLO]
 
@@ -178,6 +217,14 @@ def write(runs):
         "corner's supply, because the bench sweeps vdd itself.",
         "",
         *uvlo,
+        "",
+        "## The supervisor under mismatch",
+        "",
+        f"The uvlo bench with {SAMPLES} mismatch samples at each cold corner of the low supply (`--samples {SAMPLES}`), where",
+        "the release is highest. σ is the samples' standard deviation, and the release must stay under",
+        f"{RELEASE_LIMIT:g} V in the greatest sample and at the mean plus three σ.",
+        "",
+        *spread,
         "",
         "## Runs without a figure",
         "",

@@ -107,7 +107,8 @@ def test_corners_of_the_configurations():
     assert crossings.CROSSINGS["ff_low_hot"] == ("ff", "low", 1.4, 125)
     assert list(crossings.PD_CORNERS) == ["tt", "slow", "fast"]
     assert list(spread.CASES) == ["tt", "tt_low", "tt_high", "ss_nominal", "ff_nominal", "sf_nominal", "fs_nominal"]
-    assert len(crossings.cases()) == 21 * 5 + 3 * 2 + 3 + 24
+    assert len(crossings.cases()) == 21 * 5 + 3 * 2 + 3 + 24 + 8
+    assert ("uvlo", "ff_high_cold", "", 30) in crossings.cases() and len(crossings.SPREAD_CORNERS) == 8
     assert ("uvlo", "ss_high_hot") in crossings.cases() and ("uvlo", "tt") in crossings.cases()
     assert ("pd_pulse", "slow", "t_width=5e-8") in crossings.cases()
     assert ("pd_pulse", "slow", "t_width=2e-7") in crossings.cases() and ("pd_pulse", "slow") not in crossings.cases()
@@ -115,17 +116,84 @@ def test_corners_of_the_configurations():
 
 # doc/crossings.md
 
+UVLO_FIGURES = {"release_v": 1.1, "assert_v": 1.0, "hysteresis_mv": 80.0, "response_us": 0.1, "hold_us": 1.4}
+
+
 def crossing_runs():
-    """A run for every case, each printing its figures inside their limits."""
+    """A run for every case, each printing its figures inside their limits; samples spread the release by 1 mV steps."""
     runs = {}
-    for bench, corner, *at in crossings.cases():
+    for bench, corner, *rest in crossings.cases():
         figures = {figure: 1.0 for name, figure, *_ in crossings.SHORT + crossings.PD if name == bench}
         figures |= {"vref_mv": 500.0, "pm_deg": 60.0, "psrr_db": 50.0, "ipd_ua": 0.01}
         if bench == "uvlo":
-            figures = {"release_v": 1.1, "assert_v": 1.0, "hysteresis_mv": 80.0, "response_us": 0.1, "hold_us": 1.4}
-        run = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures, at=at[0] if at else "")
+            figures = dict(UVLO_FIGURES)
+        samples = [{**UVLO_FIGURES, "release_v": 1.1 + 0.001 * number} for number in range(rest[1])] if len(rest) > 1 else []
+        run = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures, at=rest[0] if rest else "", samples=samples)
         runs[crossings.key(run)] = run
     return runs
+
+
+def spread_row(runs, corner):
+    table = crossings.Table()
+    line = next(line for line in crossings.spread_rows(table, runs) if line.startswith(f"| {corner} |"))
+    return line, table
+
+
+def test_release_spread_known_answer():
+    runs = crossing_runs()
+    # 1.1 V to 1.129 V in 1 mV steps: mean 1.1145 V, sigma sqrt(30 * 31 / 12) mV
+    line, table = spread_row(runs, "ff_high_cold")
+    assert line == "| ff_high_cold | 30 | 1.1145 | 8.8 | 1.1000 | 1.1290 | 1.1409 | 80.0 |"
+    assert table.missed == 0 and table.broken == 0
+
+
+@pytest.mark.parametrize("releases, misses", [
+    ([1.29] * 29 + [1.35], 2),          # the greatest sample over, and three sigma with it
+    ([1.2, 1.299] * 15, 1),             # every sample under, mean + 3 sigma over
+    ([1.299, 1.2] * 15, 1),             # the same in the other order
+    ([1.2, 1.21] * 15, 0),
+])
+def test_release_spread_is_judged_on_the_greatest_and_three_sigma(releases, misses):
+    runs = crossing_runs()
+    runs["uvlo", "slow", "samples"].samples = [{**UVLO_FIGURES, "release_v": value} for value in releases]
+    line, table = spread_row(runs, "slow")
+    assert table.missed == misses and line.count("miss") == misses
+
+
+def test_release_spread_without_samples_is_noted():
+    runs = crossing_runs()
+    runs["uvlo", "slow", "samples"].samples = runs["uvlo", "slow", "samples"].samples[:29]
+    runs["uvlo", "fs_low_cold", "samples"].samples[3] = {"assert_v": 1.0}
+    table = crossings.Table()
+    lines = crossings.spread_rows(table, runs)
+    assert table.broken == 2
+    assert "29 samples, not 30" in table.notes[0] and "release_v" in table.notes[1]
+    assert sum("failed (" in line or "no figure (" in line for line in lines) == 2
+
+
+def test_samples_read_from_the_post_logs(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "ROOT", tmp_path)
+    for number, release in ((1, "1.2"), (2, "1.25")):
+        folder = tmp_path / "run" / "spec" / "uvlo" / f"ff_high_cold_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"release_v = {release}\nhold_us = 1.5\n")
+    assert batch.read_samples("run", "uvlo", "ff_high_cold", 2) == [{"release_v": 1.2, "hold_us": 1.5}, {"release_v": 1.25, "hold_us": 1.5}]
+    with pytest.raises(ValueError, match="no such file"):
+        batch.read_samples("run", "uvlo", "ff_high_cold", 3)
+    (tmp_path / "run" / "spec" / "uvlo" / "ff_high_cold_sample_2" / "post.log").write_text("release_v = 1.25\nmeasure.py uvlo: oops\n")
+    with pytest.raises(ValueError, match="not a 'name = number' line"):
+        batch.read_samples("run", "uvlo", "ff_high_cold", 2)
+
+
+def test_statistics_and_samples_with_a_sweep():
+    mean, sigma, least, greatest = batch.statistics([1.0, 3.0, 2.0])
+    assert (mean, sigma, least, greatest) == (2.0, 1.0, 1.0, 3.0)
+    with pytest.raises(ValueError):
+        batch.statistics([1.0])
+    with pytest.raises(ValueError, match="one point"):
+        batch.simulate("bench/crossings.toml", "pd_pulse", "tt", FOLDER, "t_width=1e-9,2e-9", 30)
+    assert batch.command("bench/crossings.toml", "uvlo", "slow", FOLDER, "", 30)[6:8] == ["--samples", "30"]
+    assert batch.case_folder("build/crossings", "uvlo", "slow", "", 30) == "build/crossings/uvlo.slow.samples30"
 
 
 @pytest.mark.parametrize("value, shown", [(459.9, "**459.9 miss**"), (460.0, "460"), (540.0, "540"), (540.1, "**540.1 miss**")])
@@ -163,7 +231,8 @@ def test_crossings_document_keeps_every_case(tmp_path, monkeypatch):
         return [line for line in lines[:runt] if line.startswith(f"| {corner} |")][-1]
 
     assert [line for line in lines[runt:supervisor] if line.startswith("| fast |")] == ["| fast | 3 | **31 miss** |"]
-    assert [line for line in lines[supervisor:] if line.startswith("| ff_low_cold |")] == ["| ff_low_cold | **1.31 miss** | 1 | 80 | 0.1 | 1.4 |"]
+    mismatch = next(number for number, line in enumerate(lines) if line.startswith("## The supervisor under mismatch"))
+    assert [line for line in lines[supervisor:mismatch] if line.startswith("| ff_low_cold |")] == ["| ff_low_cold | **1.31 miss** | 1 | 80 | 0.1 | 1.4 |"]
 
     assert "**455.2 miss**" in row("sf_high_hot")
     assert row("fs_low_cold").count("failed (") == 2
