@@ -7,8 +7,8 @@ xref vdd 0 pd vref trim3 trim2 trim1 trim0 liaison_ref
 .param vdd=1.8
 
 * The start-up's kicks are spikes of about 0.1 us, which the default truncation-error control (trtol 7)
-* steps over at the 50 ns maximum step, so runs from one state scattered by up to 25 mV. trtol 1 repeats
-* within about 1 mV and costs no more.
+* steps over at the 50 ns maximum step. At sf with low R and C, 1.98 V and -40 C, runs from one state
+* then scattered by up to 35 mV. trtol 1 repeats within 0.1 mV there and costs no more.
 .option trtol=1
 .param t_pulse=200u t_width=0.2u t_edge=1n
 .param pulse_end={t_pulse + t_edge + t_width}

@@ -18,8 +18,9 @@ XMB6 b vss b6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 * lags a 10 mV/us ramp at ss and 125 C far enough for uv to release near 0.64 V.
 XMBD b b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=7 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
-* b to vss in power-down, so that every wake-up starts the bias from the same state. Without it
-* the diode lets b decay by about 60 mV a decade and never finish.
+* b to vss while pde is high, so that the bias restarts from one state whenever pd falls. The hold
+* outlasts that restart (b is back at its running value within 1.5 us at slow). Without the switch
+* the diode lets b decay by about 60 mV a decade for as long as pd is high.
 XMBC b pde vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Sense: a pfet_01v8 with the whole supply as V_SG against a copy of the bias. Its threshold
