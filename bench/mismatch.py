@@ -130,15 +130,6 @@ def read_samples(folder, samples):
     return values
 
 
-def statistics(values):
-    """Mean, sample sigma, minimum and maximum."""
-    if len(values) < 2:
-        raise MismatchError(f"{len(values)} samples, too few for a sigma")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma, min(values), max(values)
-
-
 # Kit constants
 
 def kit_constants(path=KIT_GLOBAL):
@@ -417,7 +408,7 @@ def main():
     spec = ROOT / RUN / "spec"
     sigma = read_sigma(spec / "values.csv", SAMPLES)
     values = read_samples(spec / "op", SAMPLES)
-    mean, sigma_samples, least, most = statistics(values)
+    mean, sigma_samples, least, most = batch.statistics(values)
     if abs(sigma_samples / sigma - 1) > 1e-3:
         raise MismatchError(f"the samples give a sigma of {sigma_samples:.4f} mV, signoff's table {sigma:.4f} mV")
 
@@ -436,6 +427,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MismatchError, ngspice.SimulationError) as error:
+    except (MismatchError, ValueError, ngspice.SimulationError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         sys.exit(1)

@@ -49,11 +49,11 @@ def write_samples(folder, values):
 def test_statistics_of_the_samples(tmp_path):
     write_samples(tmp_path, [502.0, 498.0, 500.0, 496.0])
     values = mismatch.read_samples(tmp_path, 4)
-    mean, sigma, least, most = mismatch.statistics(values)
+    mean, sigma, least, most = mismatch.batch.statistics(values)
     assert mean == pytest.approx(499.0)
     assert sigma == pytest.approx(math.sqrt(20 / 3))
     assert (least, most) == (496.0, 502.0)
-    assert mismatch.statistics(values[::-1]) == pytest.approx((mean, sigma, least, most))
+    assert mismatch.batch.statistics(values[::-1]) == pytest.approx((mean, sigma, least, most))
 
 
 def test_a_missing_sample_fails(tmp_path):
