@@ -63,6 +63,14 @@ TITLE ?= Before the fix
 brownout: netlist gds model
 	$(PYTHON) bench/brownout.py --section $(SECTION) "$(TITLE)"
 
+# pd pulses of 1 ns to 100 us at every corner and crossing, and the node voltages at release, into one
+# section of doc/brownout.md, PD_LENGTH_WORKERS signoff sim calls at a time (5)
+LENGTH_SECTION ?= lengths_after
+LENGTH_TITLE ?= Power-downs of every length, after the fix
+.PHONY: pd-length
+pd-length: netlist gds model
+	$(PYTHON) bench/pd_length.py --section $(LENGTH_SECTION) "$(LENGTH_TITLE)"
+
 # 300 mismatch samples of the op bench and their split by group, two cores
 .PHONY: mismatch plots
 mismatch: netlist gds model
