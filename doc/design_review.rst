@@ -5,7 +5,10 @@ The plan was reviewed before any design work, and a second reading of the plan a
 added two cases (DR11 and DR12). The start-up and second stage were then redesigned, and that change
 was reviewed in the same way (DR13 to DR15). The findings on the plan beyond the specification
 (DR16 to DR21), on the supply supervisor and its hold (DR22 to DR25), from one more reading, and on
-the four-bit trim (DR26 and DR27) come last. Each finding below names the run that covers it.
+the four-bit trim (DR26 and DR27) come next. The findings on the plan to freeze the circuit (DR28 to
+DR35) and on the change that answered the first of them, one state after any power-down and the
+supervisor sized for mismatch (DR36 to DR41), come last. Each finding below names the run that covers
+it.
 
 Figures are from `signoff run signoff/liaison_ref.toml` on commit 92f05ca, with the core and the
 amplifier extracted from their layouts and the start-up, power-down and supervisor cells as
@@ -248,3 +251,122 @@ bench (`make cards`, run D7) on 2aecbb6. Corners are tt (1.8 V, 27 °C), slow (s
      - The datasheet names the rule from −40 and 125 °C as the production rule and gives the other's
        loss. On the extracted core both rules pick code 3 at fast, 0.6 ppm/°C above the best code 4.
      - trim bench at every corner: rule_code and rule27_code with the TC each leaves.
+   * - DR28
+     - serious
+     - B7: at sf with low R and C, 1.98 V and −40 °C a power-down from the running state overshot at
+       every length tried, while one held from power-up did not. At ngspice's default tolerance the
+       held-out runs read 15 to 70 mV. With pd_pulse at trtol 1 the sweep before the fix reads 9.5
+       to 15.2 mV up to 30 µs and 36.7 mV at 100 µs there, the only miss of 264 runs, and other
+       crossings also moved with the length (ff with low R and C, 125 °C: 11.6 to 16.0 mV).
+     - Every node that keeps charge across a power-down is set by a switch (DR29), so that every
+       length wakes from one state (doc/failures/power-down-state.rst). pd_pulse runs at trtol 1,
+       because the default scattered runs from one state by up to 35 mV
+       (doc/failures/pd-pulse-tolerance.rst).
+     - The pd length sweep before and after the fix at the sign-off corners and all 21 crossings
+       (doc/brownout.md, `make pd-length`): AFTER_SWEEP. The crossing configuration's
+       pd_pulse_crossing row.
+   * - DR29
+     - serious
+     - B8: letting nodes decay is no fix. nb decays with about 0.65 µs, and the diode-held gates k,
+       b and m never finish. Before the fix, 10 ns and 3 ms of power-down released k at 0.345 and
+       0.167 V, m at 1.346 and 1.631 V, nb at 0.115 and 0 V, and the start-up stacks' feet at 1.87
+       and 1.98 V.
+     - nb and k to vss (XMNB, XMKC), the amplifier's m and tail to vdd (XMPM, XMPT, with m and tail
+       made amplifier ports), the feet pt and kt of the start-up's two stacks to vdd (XMPU, XMKU,
+       from pdl), and b to vss while pde is high (XMBC). RT·CT is unchanged.
+     - The node table in doc/brownout.md, after 10 ns and after 3 ms of power-down, before and after:
+       NODE_AFTER.
+   * - DR30
+     - serious
+     - B9: no CI row saw DR28. pd_pulse_overshoot ran at tt, slow and fast only, and the crossings
+       held sf and fs at 1.4 V only.
+     - signoff/liaison_ref_crossing.toml, a configuration of the project's own that does not include
+       the locked one, with a corner at sf, low R and C, 1.98 V, −40 °C. Its pd_pulse_crossing row
+       runs 1 ns, 5 ns, 50 ns, 0.3, 3, 10 and 100 µs, and its planted fault leaves the tail switch
+       out (25.8 to 29.9 mV against 25 in the reviewer's runs). The eight sf and fs crossings at
+       1.98 V joined bench/crossings.toml.
+     - pd_pulse_crossing in CI, and the tail_switch fault caught by it.
+   * - DR31
+     - serious
+     - B10: the sweep and the row started at 10 and 20 ns, above the shortest failing pulse.
+     - pd_pulse prints held_us, how long the buffered pd stayed high, and the sweep starts at 1 ns
+       with 1 ns edges. A 1 ns pulse asserted the buffer at every corner and crossing, for 0.89 to
+       1.92 µs before the fix.
+     - pd_pulse_overshoot now runs 1 ns, 5 ns, 20 ns, 50 ns, 0.2, 1 and 10 µs at every corner;
+       pd_pulse_crossing starts at 1 ns; the sweep in doc/brownout.md.
+   * - DR32
+     - serious
+     - B11: two of the planned cells' locked rows pass with the cell's function removed.
+     - Not built yet. It belongs to the drawn start-up, power-down and supervisor cells, the next
+       step of the plan (signoff/pending, macro).
+     - The drawn cells' configurations, once drawn.
+   * - DR33
+     - serious
+     - B12: the sign-off's CPU plan cannot reach half without counting each addition.
+     - Not built yet; it is the next step. The crossing configuration and the wider pulse row add
+       to the cost measured in README (signoff/pending, ci_time).
+     - The CPU table in README, in the step that cuts the cost.
+   * - DR34
+     - serious
+     - B13: the trim's range does not reach the tilt at sf with high R and C.
+     - Not built yet (signoff/pending, trim_range).
+     - The trim bench at every process and resistor corner, in the step that widens the range.
+   * - DR35
+     - serious
+     - B14: at ff with high R and C, 1.4 V and −40 °C, 30 samples spread the supervisor's release
+       from 1.194 to 1.303 V (σ 27 mV).
+     - The bias mirror (XMBD, XMS) went from 1/4 to 1.75/7 and the hysteresis copy from 0.7/4 to
+       1.05/7, 0.6 of the bias (doc/failures/supervisor-mismatch.rst). The largest contributor was
+       the mirror, about 6 mV of release for each mV between the diode and its copies.
+     - uvlo_release_mismatch (every sample) and uvlo_release_3sigma (mean plus 3σ) rows at that
+       corner in the crossing configuration, and 30 samples at every cold corner in
+       doc/crossings.md: SPREAD_AFTER.
+   * - DR36
+     - minor
+     - m, the amplifier's most supply-sensitive node, now leaves the cell. Its 10 fF wire load alone
+       costs 0.5 to 0.6 dB of supply rejection (53.44 to 52.87 dB at tt, 55.73 to 55.13 at slow,
+       51.41 to 50.89 at fast); 100 fF would give 48.9 dB and 300 fF 43.8 dB at tt.
+     - None in the schematic. When the macro is drawn, XMPM moves into the amplifier cell with pdl
+       routed to it, or the run of m is kept short and over vdd.
+     - psrr row at every corner now, and the psrr row of the drawn macro's configuration.
+   * - DR37
+     - minor
+     - The crossing row started at 5 ns, not at the shortest pulse that asserts the buffer.
+     - 1 ns added.
+     - pd_pulse_crossing.
+   * - DR38
+     - minor
+     - A row that checks the greatest of 30 samples passes a design whose mean plus 3σ is over 1.3 V
+       most of the time.
+     - A second row with statistic 3sigma on the same samples.
+     - uvlo_release_3sigma.
+   * - DR39
+     - minor
+     - XMBC's comment said that it set b's state at release, while pde falls at least 1 µs before
+       the switches release and the running bias sets b by then (0.511 V after 10 ns and 0.510 V
+       after 1 µs of power-down).
+     - The comment and the node table now say that b restarts from vss when pd falls and is set by
+       its bias through the hold.
+     - The node table in doc/brownout.md.
+   * - DR40
+     - minor
+     - trtol 1 is set only in pd_pulse. The wake, ramp, startup and brown-out rows still run at the
+       default, where the reviewer measured about 1 mV of scatter at ff with low R and C, 125 °C.
+       The figures of B7 in the plan came from the default tolerance.
+     - None now: the other rows start from a power-up or a held power-down, and the next step
+       weighs each bench's cost. doc/failures/pd-pulse-tolerance.rst records the scatter.
+     - doc/failures/pd-pulse-tolerance.rst.
+   * - DR41
+     - minor
+     - Found while sizing the supervisor. When pd is released while vdd sits below the assert level,
+       b restarts from vss and the bias needs several µs, longer than the hold, so the buffered pd
+       falls before uv asserts again: for 5.8 µs at ss with high R and C, 125 °C, with vdd at 0.78 V
+       (2.8 µs before the change) and for 0.12 µs at ff with high R and C, −40 °C, at 1.1 V (none
+       before). The macro then powers down again once uv asserts and wakes normally when vdd
+       rises through release.
+     - None now. V_REF is not valid at that supply in any case; the datasheet lists it among the
+       known limits. A start-up aid on b is the likely fix if a row needs it.
+     - Scratch runs of the macro with pd released at 40 µs into a held-low supply; the reviewer's
+       pd releases in the middle of dips (0.5 to 0.9 V at tt and fast) end at most 0.98 mV above the
+       settled V_REF.
+
