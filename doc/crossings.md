@@ -4,7 +4,7 @@
 The corners of the sign-off run are tt, slow and fast. Here we run the short benches once more at the
 crossings that the specification's ranges allow but that no sign-off corner holds, and the pd edge
 benches at the sign-off corners. Every case was run by `signoff sim bench/crossings.toml BENCH --corner NAME
---samples 0` in a run folder of its own under build/crossings/, on commit 6f5bbe5.
+--samples 0` in a run folder of its own under build/crossings/, on commit 69a3078.
 signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_uvlo, liaison_ref_pd'; a listed cell that it does not name as a schematic is simulated from its extracted layout.
 
 ## Corners
@@ -19,9 +19,18 @@ signoff sim reported 'Schematic of liaison_ref_startup, liaison_ref_uvlo, liaiso
 | fs_low_hot | fs | low | 1.4 | 125 |
 | fs_high_cold | fs | high | 1.4 | -40 |
 | fs_high_hot | fs | high | 1.4 | 125 |
+| sf_low_cold_1v98 | sf | low | 1.98 | -40 |
+| sf_low_hot_1v98 | sf | low | 1.98 | 125 |
+| sf_high_cold_1v98 | sf | high | 1.98 | -40 |
+| sf_high_hot_1v98 | sf | high | 1.98 | 125 |
+| fs_low_cold_1v98 | fs | low | 1.98 | -40 |
+| fs_low_hot_1v98 | fs | low | 1.98 | 125 |
+| fs_high_cold_1v98 | fs | high | 1.98 | -40 |
+| fs_high_hot_1v98 | fs | high | 1.98 | 125 |
 | ss_low_cold | ss | low | 1.4 | -40 |
 | ff_low_hot | ff | low | 1.4 | 125 |
 | ff_low_cold | ff | low | 1.4 | -40 |
+| ff_high_cold | ff | high | 1.4 | -40 |
 | ss_high_hot | ss | high | 1.4 | 125 |
 
 The pd edge benches run at tt, slow and fast:
@@ -68,34 +77,43 @@ pulse's falling edge. The pd_pulse bench runs with --at t_width=2e-7, its own 0.
 
 | Corner | V_REF (mV) | wake-up (µs) | wake overshoot (mV) | ramp wake-up (µs) | after the ramp (µs) | ramp overshoot (mV) | phase margin (°) | crossover (kHz) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| sf_low_cold | 492.41 | 5.8644 | 1.102 | 14.997 | 4.9971 | 1.6931e-05 | 85.872 | 340.51 | 54.957 |
-| sf_low_hot | 491.97 | 8.4708 | 11.383 | 16.52 | 6.5197 | 20.163 | 70.229 | 144.23 | 53.293 |
-| sf_high_cold | 476.52 | 9.4159 | 0.0003261 | 17.827 | 7.8274 | 8.4866e-06 | 95.8 | 295.66 | 54.917 |
-| sf_high_hot | 470.09 | 9.641 | 0.60798 | 18.87 | 8.8697 | 3.4351 | 75.1 | 106.31 | 50.576 |
-| fs_low_cold | 529.33 | 5.3908 | 0.031342 | 14.079 | 4.079 | 2.2791 | 79.632 | 330.51 | 57.441 |
-| fs_low_hot | 532.16 | 8.2745 | 3.4405 | 16.452 | 6.452 | 4.5956 | 67.408 | 140.87 | 48.499 |
-| fs_high_cold | 513.07 | 8.2309 | 0.33006 | 15.822 | 5.8217 | 0.097076 | 90.576 | 277.49 | 53.767 |
-| fs_high_hot | 510.33 | 10.553 | 0.20503 | 17.639 | 7.6392 | 0.39238 | 73.17 | 103.03 | 47.287 |
-| ss_low_cold | 524.73 | 5.4595 | 0.10444 | 15.344 | 5.3442 | 8.986 | 85.905 | 362 | 58.268 |
-| ff_low_hot | 499.18 | 8.5318 | 14.191 | 16.117 | 6.1166 | 10.012 | 67.333 | 138.04 | 50.876 |
-| ff_low_cold | 497.12 | 5.3986 | 1.9678 | 13.603 | 3.6033 | 0.28544 | 80.68 | 319.19 | 57.27 |
-| ss_high_hot | 506.02 | 11.147 | 4.4235 | 19.083 | 9.0826 | 8.6164 | 76.253 | 113.65 | 50.883 |
+| sf_low_cold | 492.36 | 5.9211 | 1.5892 | 13.823 | 3.8234 | 0.11845 | 84.768 | 340.03 | 54.451 |
+| sf_low_hot | 491.94 | 8.5622 | 11.583 | 15.854 | 5.8538 | 11.764 | 69.642 | 144.5 | 52.618 |
+| sf_high_cold | 476.49 | 9.147 | 0.10268 | 16.712 | 6.7116 | 0.022253 | 94.603 | 294.01 | 54.343 |
+| sf_high_hot | 470.1 | 9.7911 | 0.64983 | 17.894 | 7.8936 | 3.7199 | 74.532 | 106.47 | 50.006 |
+| fs_low_cold | 529.26 | 5.5594 | 0.06754 | 12.849 | 2.8494 | 0.71358 | 78.582 | 330.41 | 56.801 |
+| fs_low_hot | 532.08 | 8.3188 | 4.3388 | 15.867 | 5.8669 | 5.2318 | 66.851 | 141.14 | 48.124 |
+| fs_high_cold | 513.02 | 8.4794 | 0.26342 | 15.675 | 5.6752 | 0.247 | 89.468 | 276.48 | 53.292 |
+| fs_high_hot | 510.28 | 10.325 | 0.37313 | 16.964 | 6.9637 | 0.43351 | 72.63 | 103.18 | 46.927 |
+| sf_low_cold_1v98 | 492.53 | 3.7927 | 1.8088 | 10.654 | 0.65358 | 1.5016 | 87.178 | 346.96 | 58.492 |
+| sf_low_hot_1v98 | 492.23 | 5.6863 | 0.44356 | 13.04 | 3.0395 | 8.5576 | 71.08 | 144.65 | 53.732 |
+| sf_high_cold_1v98 | 476.6 | 7.48 | 4.9686 | 13.502 | 3.5017 | 2.791 | 97.753 | 307.71 | 54.537 |
+| sf_high_hot_1v98 | 470.32 | 9.3434 | 0.002684 | 13.442 | 3.4419 | 0.99935 | 76.514 | 106.61 | 49.535 |
+| fs_low_cold_1v98 | 529.33 | 4.9963 | 8.3391 | 11.695 | 1.6952 | 11.576 | 81.23 | 336.01 | 55.211 |
+| fs_low_hot_1v98 | 533.26 | 6.8965 | 0.00013258 | 11.765 | 1.765 | 1.9815 | 68.436 | 142.17 | 49.947 |
+| fs_high_cold_1v98 | 513.08 | 6.0168 | 0.87569 | 13.936 | 3.9362 | 4.9345 | 92.83 | 288.27 | 51.431 |
+| fs_high_hot_1v98 | 511.47 | 11.478 | 0.00011335 | 15.507 | 5.5068 | 1.659e-07 | 74.829 | 104.19 | 46.533 |
+| ss_low_cold | 524.65 | 5.4973 | 0.13469 | 13.35 | 3.3495 | 0.81893 | 84.77 | 361.32 | 57.376 |
+| ff_low_hot | 499.13 | 8.439 | 14.925 | 15.883 | 5.8826 | 15.719 | 66.773 | 138.32 | 50.351 |
+| ff_low_cold | 497.07 | 6.4322 | 2.3879 | 13.544 | 3.5437 | 1.3316e-05 | 79.64 | 319.09 | 56.589 |
+| ff_high_cold | 481.21 | 9.1033 | 0.00057006 | 16.503 | 6.5027 | 0.06716 | 90.139 | 262.82 | 52.967 |
+| ss_high_hot | 505.98 | 11.227 | 4.8422 | 18.34 | 8.3397 | 9.0849 | 75.658 | 113.8 | 50.301 |
 
 ## pd edges
 
 | Corner | 1 ms edge wake-up (µs) | 1 ms edge overshoot (mV) | power-down current (µA) | pulse wake-up (µs) | pulse overshoot (mV) |
 |---|---|---|---|---|---|
-| tt | 4.2707 | 1.6911 | 0.00011243 | 6.7591 | 2.4223 |
-| slow | 7.472 | 2.768 | 6.7577e-05 | 9.8564 | 4.4707 |
-| fast | 5.9581 | 0.00768 | 0.018231 | 6.6726 | 0.0013358 |
+| tt | 4.6679 | 0.78464 | 0.00012937 | 5.853 | 0.71053 |
+| slow | 7.1904 | 6.021e-05 | 7.8556e-05 | 8.8386 | 0.0059878 |
+| fast | 5.6579 | 0.00068743 | 0.018521 | 6.7613 | 4.6879e-05 |
 
 ## A 0.05 µs runt on pd (pd_pulse with --at t_width=5e-8)
 
 | Corner | runt wake-up (µs) | runt overshoot (mV) |
 |---|---|---|
-| tt | 6.7409 | 2.4352 |
-| slow | 8.0503 | 1.1071 |
-| fast | 6.758 | 0.00077522 |
+| tt | 5.8505 | 0.71067 |
+| slow | 8.7613 | 0.014881 |
+| fast | 6.7552 | 3.616e-06 |
 
 ## The supply supervisor
 
@@ -104,24 +122,50 @@ corner's supply, because the bench sweeps vdd itself.
 
 | Corner | release (V) | assert (V) | hysteresis (mV) | response (µs) | hold (µs) |
 |---|---|---|---|---|---|
-| tt | 1.0943 | 1.0042 | 90.182 | 0 | 1.4381 |
-| slow | 1.1422 | 1.0664 | 75.82 | 0.098026 | 1.896 |
-| fast | 0.97134 | 0.86517 | 106.18 | 0 | 1.3406 |
-| sf_low_cold | 1.2106 | 1.1286 | 82.077 | 0.11013 | 1.1079 |
-| sf_low_hot | 0.96131 | 0.86042 | 100.89 | 0.0093866 | 1.1297 |
-| sf_high_cold | 1.2107 | 1.1286 | 82.109 | 0.11016 | 1.7894 |
-| sf_high_hot | 0.96131 | 0.86042 | 100.89 | 0.0092701 | 1.8156 |
-| fs_low_cold | 1.1699 | 1.0843 | 85.567 | 0.038427 | 1.2064 |
-| fs_low_hot | 0.91057 | 0.8151 | 95.469 | 0 | 1.2454 |
-| fs_high_cold | 1.1699 | 1.0843 | 85.567 | 0.038415 | 1.9479 |
-| fs_high_hot | 0.91057 | 0.8151 | 95.467 | 0 | 2.0079 |
-| ss_low_cold | 1.1421 | 1.0664 | 75.796 | 0.098014 | 1.1678 |
-| ff_low_hot | 0.97134 | 0.86517 | 106.18 | 0.0070897 | 1.1572 |
-| ff_low_cold | 1.2452 | 1.1443 | 100.91 | 0.039707 | 1.1273 |
-| ss_high_hot | 0.9086 | 0.81472 | 93.877 | 0.018951 | 1.9096 |
+| tt | 1.0842 | 1.0046 | 79.675 | 0 | 1.482 |
+| slow | 1.1368 | 1.0667 | 70.13 | 0.10943 | 1.9633 |
+| fast | 0.95929 | 0.86536 | 93.93 | 0 | 1.3506 |
+| sf_low_cold | 1.2025 | 1.1283 | 74.25 | 0.11704 | 1.1153 |
+| sf_low_hot | 0.95214 | 0.86056 | 91.577 | 0.0094657 | 1.1233 |
+| sf_high_cold | 1.2025 | 1.1286 | 73.954 | 0.1173 | 1.8432 |
+| sf_high_hot | 0.95214 | 0.86056 | 91.576 | 0.0093406 | 1.8114 |
+| fs_low_cold | 1.1598 | 1.0846 | 75.136 | 0.038107 | 1.207 |
+| fs_low_hot | 0.90227 | 0.81711 | 85.157 | 0 | 1.2523 |
+| fs_high_cold | 1.16 | 1.0844 | 75.678 | 0.039544 | 1.9721 |
+| fs_high_hot | 0.90227 | 0.81711 | 85.156 | 0 | 2.0645 |
+| sf_low_cold_1v98 | 1.2025 | 1.1286 | 73.92 | 0 | 1.0979 |
+| sf_low_hot_1v98 | 0.95214 | 0.86056 | 91.577 | 0 | 1.2798 |
+| sf_high_cold_1v98 | 1.2025 | 1.1286 | 73.954 | 0 | 1.7478 |
+| sf_high_hot_1v98 | 0.95214 | 0.86056 | 91.576 | 0 | 1.9566 |
+| fs_low_cold_1v98 | 1.1598 | 1.0846 | 75.136 | 0 | 1.171 |
+| fs_low_hot_1v98 | 0.90227 | 0.81711 | 85.157 | 0 | 1.3982 |
+| fs_high_cold_1v98 | 1.16 | 1.0844 | 75.678 | 0 | 1.8269 |
+| fs_high_hot_1v98 | 0.90227 | 0.81711 | 85.156 | 0 | 2.1247 |
+| ss_low_cold | 1.1369 | 1.0667 | 70.181 | 0.10949 | 1.2219 |
+| ff_low_hot | 0.95929 | 0.86554 | 93.744 | 0.003698 | 1.1978 |
+| ff_low_cold | 1.2311 | 1.1445 | 86.576 | 0.039869 | 1.1345 |
+| ff_high_cold | 1.2311 | 1.1441 | 87.014 | 0.039488 | 1.8911 |
+| ss_high_hot | 0.90186 | 0.81579 | 86.077 | 0.019597 | 1.9586 |
+
+## The supervisor under mismatch
+
+The uvlo bench with 30 mismatch samples at each cold corner of the low supply (`--samples 30`), where
+the release is highest. σ is the samples' standard deviation, and the release must stay under
+1.3 V in the greatest sample and at the mean plus three σ.
+
+| Corner | Samples | Release, mean (V) | σ (mV) | Least (V) | Greatest (V) | Mean + 3σ (V) | Hysteresis, least (mV) |
+|---|---|---|---|---|---|---|---|
+| slow | 30 | 1.1343 | 9.5 | 1.1149 | 1.1530 | 1.1628 | 63.2 |
+| sf_low_cold | 30 | 1.1999 | 9.9 | 1.1798 | 1.2198 | 1.2297 | 65.9 |
+| sf_high_cold | 30 | 1.1998 | 9.9 | 1.1797 | 1.2196 | 1.2296 | 66.4 |
+| fs_low_cold | 30 | 1.1569 | 11.6 | 1.1344 | 1.1802 | 1.1916 | 66.8 |
+| fs_high_cold | 30 | 1.1569 | 11.5 | 1.1347 | 1.1805 | 1.1915 | 66.7 |
+| ss_low_cold | 30 | 1.1343 | 9.5 | 1.1149 | 1.1530 | 1.1629 | 63.0 |
+| ff_low_cold | 30 | 1.2277 | 12.6 | 1.2036 | 1.2533 | 1.2654 | 76.2 |
+| ff_high_cold | 30 | 1.2277 | 12.6 | 1.2034 | 1.2535 | 1.2654 | 76.0 |
 
 ## Runs without a figure
 
 Every run printed every figure.
 
-Runs: 84. Missing figures: 0. Figures outside their limits: 0.
+Runs: 146. Missing figures: 0. Figures outside their limits: 0.
