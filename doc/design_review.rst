@@ -255,7 +255,7 @@ bench (`make cards`, run D7) on 2aecbb6. Corners are tt (1.8 V, 27 °C), slow (s
      - serious
      - B7: at sf with low R and C, 1.98 V and −40 °C a power-down from the running state overshot at
        every length tried, while one held from power-up did not. At ngspice's default tolerance the
-       held-out runs read 15 to 70 mV. With pd_pulse at trtol 1 the sweep before the fix reads 9.5
+       runs that found it read 15 to 70 mV. With pd_pulse at trtol 1 the sweep before the fix reads 9.5
        to 15.2 mV up to 30 µs and 36.7 mV at 100 µs there, the only miss of 264 runs, and other
        crossings also moved with the length (ff with low R and C, 125 °C: 11.6 to 16.0 mV).
      - Every node that keeps charge across a power-down is set by a switch (DR29), so that every
@@ -263,8 +263,11 @@ bench (`make cards`, run D7) on 2aecbb6. Corners are tt (1.8 V, 27 °C), slow (s
        because the default scattered runs from one state by up to 35 mV
        (doc/failures/pd-pulse-tolerance.rst).
      - The pd length sweep before and after the fix at the sign-off corners and all 21 crossings
-       (doc/brownout.md, `make pd-length`): AFTER_SWEEP. The crossing configuration's
-       pd_pulse_crossing row.
+       (doc/brownout.md, `make pd-length`, on becc5ac and 69a3078): after the fix all 264 pulses
+       are inside their limits, at most 15.05 mV (ff with low R and C, 125 °C) and 11.5 µs of
+       wake-up, and at that crossing 1.29 to 1.37 mV at every length. From 10 ns on, each corner
+       reads within 1.1 mV over the lengths, except ff with low R and C, −40 °C, which moves from
+       4.2 to 6.7 mV and was not traced. The crossing configuration's pd_pulse_crossing row.
    * - DR29
      - serious
      - B8: letting nodes decay is no fix. nb decays with about 0.65 µs, and the diode-held gates k,
@@ -274,8 +277,10 @@ bench (`make cards`, run D7) on 2aecbb6. Corners are tt (1.8 V, 27 °C), slow (s
      - nb and k to vss (XMNB, XMKC), the amplifier's m and tail to vdd (XMPM, XMPT, with m and tail
        made amplifier ports), the feet pt and kt of the start-up's two stacks to vdd (XMPU, XMKU,
        from pdl), and b to vss while pde is high (XMBC). RT·CT is unchanged.
-     - The node table in doc/brownout.md, after 10 ns and after 3 ms of power-down, before and after:
-       NODE_AFTER.
+     - The node table in doc/brownout.md, after 10 ns and after 3 ms of power-down, before and after.
+       After the fix every node but b, d, p1 and t reads the same within 1 mV; those four are live
+       through the hold, and differ by at most 17 mV (t, the hold capacitor, at the Schmitt
+       threshold).
    * - DR30
      - serious
      - B9: no CI row saw DR28. pd_pulse_overshoot ran at tt, slow and fast only, and the crossings
@@ -320,7 +325,9 @@ bench (`make cards`, run D7) on 2aecbb6. Corners are tt (1.8 V, 27 °C), slow (s
        the mirror, about 6 mV of release for each mV between the diode and its copies.
      - uvlo_release_mismatch (every sample) and uvlo_release_3sigma (mean plus 3σ) rows at that
        corner in the crossing configuration, and 30 samples at every cold corner in
-       doc/crossings.md: SPREAD_AFTER.
+       doc/crossings.md (`make crossings` on 69a3078): the mean plus 3σ is 1.265 V at most (ff,
+       −40 °C, σ 12.6 mV, greatest sample 1.254 V), and the least hysteresis of any sample is
+       63 mV.
    * - DR36
      - minor
      - m, the amplifier's most supply-sensitive node, now leaves the cell. Its 10 fF wire load alone

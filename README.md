@@ -34,13 +34,17 @@ The start-up pulls vg down through a current-limited injector until a quarter-un
 current, driven into its own res_high_po string, lifts node c past an nfet_01v8_lvt threshold. V(c) is
 the core current times a resistor of the core's own kind, so the release follows the core current at
 every corner, at 40 to 70 % of its settled value. The second stage has a small keep-alive sink biased
-from the start-up cell, so vg keeps a pull-down while the core current is missing. Power-down sets vg,
-x and Cc's far plate z to vdd, and clears vref, na, s and c.
+from the start-up cell, so vg keeps a pull-down while the core current is missing. Power-down sets every
+node that could hold charge for as long as it lasts: vg, x, Cc's far plate z, the amplifier's mirror
+gate m and tail, and the feet of the start-up's two stacks go to vdd, and vref, na, nb, s, c and the
+keep-alive gate k go to vss. So a power-down of any length, from a 1 ns pulse on, ends in the same
+wake-up (doc/brownout.md, "Power-downs of every length").
 
 The supply supervisor (uvlo) asserts uv while vdd is below its threshold, 1.00 V at tt. Its sense
 device is one pfet_01v8 with the whole supply as V_SG, against a copy of a long pfet_01v8_lvt stack's
-current, so the threshold moves only about 0.33 V over process and −40 to 125 °C, and it has 76 to
-106 mV of hysteresis. The power-down cell restores pd to the rails, joins it with uv, and holds the
+current, so the threshold moves only about 0.33 V over process and −40 to 125 °C, and it has 70 to
+94 mV of hysteresis. The bias diode and its two copies are 12 µm² each, so that mismatch keeps the
+release under 1.3 V at 3σ at every corner. The power-down cell restores pd to the rails, joins it with uv, and holds the
 join for 1.1 to 2.0 µs after both are low before its Schmitt buffer releases the switches. So a
 supply dip that the supervisor sees, and a pd pulse of any width, end in a whole power-down cycle and
 an ordinary wake-up. We chose a supervisor over a start-up that cannot leave vg low, because the
@@ -65,7 +69,7 @@ cards, and the trim's code table and rule. The table below follows it. The core 
 are drawn, and every row simulates their extractions, with the start-up, power-down and supervisor
 cells still schematics with estimated wire loads ("extracted" below). The figures come from
 `signoff run` on each configuration in signoff/ (`make test`, in CI on a clean clone of commit
-06ffc6e, where each ended SIGNOFF PASS), which CI repeats on every landing. Corners are tt (1.8 V,
+0257e30, where each ended SIGNOFF PASS), which CI repeats on every landing. Corners are tt (1.8 V,
 27 °C), slow (ss, high R and C, 1.4 V, −40 °C) and fast (ff, low R and C, 1.98 V, 125 °C). signoff prints the
 rows of the models configuration as met "on the schematic", because three of the five cells are
 still schematics.
@@ -73,38 +77,40 @@ still schematics.
 | Figure | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | V_REF (mV) | 490 to 510 at tt, 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
-| Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.7 | 44.4 | 49.2 | extracted | met, stretch met |
-| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.35 | 0.26 | 0.65 | extracted | met |
-| Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 53.4 | 55.7 | 51.4 | extracted | met |
+| Temperature coefficient at 1.8 V, box method (ppm/°C) | ≤ 200 (stretch ≤ 60 at tt) | 35.7 | 44.4 | 49.3 | extracted | met, stretch met |
+| Line regulation, 1.4 to 1.98 V, worst of −40 and 125 °C (mV) | ≤ 3 | 0.35 | 0.26 | 0.68 | extracted | met |
+| Supply rejection, worst from 1 Hz to 10 kHz (dB) | ≥ 36 | 52.9 | 55.1 | 50.9 | extracted | met |
 | Phase margin, Tian's method at the amplifier output (°) | ≥ 55 | 79.6 | 94.8 | 68.5 | extracted | met |
-| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 5.7 | 9.7 | 6.9 | extracted | met, stretch missed |
-| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 14.0 | 16.5 | 12.8 | extracted | met |
-| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 4.0 | 6.5 | 2.8 | extracted | stretch missed at slow |
-| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.5 | 3.7 | 0.009 | extracted | met |
-| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 5.7 | 0.18 | 2.8 | extracted | met |
-| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 12.9 | extracted | met |
-| Peak above settled V_REF after a supply dip to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs (mV) | ≤ 25 (project row) | 8.8 | 4.2 | 12.4 | extracted | met |
-| Recovery from that dip to within 2 mV (µs) | ≤ 20 (project row) | 6.7 | 9.6 | 6.0 | extracted | met |
-| Peak above settled V_REF after a pd pulse of 20 ns to 1 µs (mV) | ≤ 25 (project row) | 3.3 | 8.7 | 0.10 | extracted | met |
-| Supervisor release, vdd rising (V) | ≤ 1.3 (project row) | 1.094 | 1.142 | 0.971 | extracted | met |
-| Supervisor hysteresis (mV) | ≥ 50 (project row) | 90.2 | 75.8 | 106.2 | extracted | met |
-| Supervisor response at 1.2 V/µs (µs) | ≤ 0.2 (project row) | 0 | 0.098 | 0 | extracted | met |
-| Hold after the supply's return (µs) | ≥ 1 (project row) | 1.44 | 1.88 | 1.34 | extracted | met |
+| Wake-up from pd release (µs) | ≤ 20 (stretch ≤ 5) | 5.7 | 9.1 | 6.8 | extracted | met, stretch missed |
+| Wake-up from the start of a 10 µs supply ramp (µs) | ≤ 20 | 13.2 | 15.9 | 12.7 | extracted | met |
+| Wake-up from the end of that ramp (µs) | stretch ≤ 5 | 3.2 | 5.9 | 2.7 | extracted | stretch missed at slow |
+| Peak above settled V_REF after pd release (mV) | ≤ 25 (project row) | 1.2 | 0.00006 | 0.0001 | extracted | met |
+| Peak above settled V_REF, 10 µs supply ramp (mV) | ≤ 25 (project row) | 3.0 | 0.38 | 5.3 | extracted | met |
+| Peak above settled V_REF, 1 ms supply ramp (mV) | ≤ 25 (project row) | 0.06 | 0.04 | 12.1 | extracted | met |
+| Peak above settled V_REF after a supply dip to 0, 0.3, 0.6, 0.9 or 1.2 V for 0.2 or 20 µs (mV) | ≤ 25 (project row) | 9.3 | 2.4 | 13.5 | extracted | met |
+| Recovery from that dip to within 2 mV (µs) | ≤ 20 (project row) | 5.7 | 9.3 | 6.4 | extracted | met |
+| Peak above settled V_REF after a pd pulse of 1 ns to 10 µs (mV) | ≤ 25 (project row) | 1.09 | 1.07 | 0.96 | extracted | met |
+| Supervisor release, vdd rising (V) | ≤ 1.3 (project row) | 1.084 | 1.137 | 0.959 | extracted | met |
+| Supervisor hysteresis (mV) | ≥ 50 (project row) | 79.7 | 70.1 | 93.9 | extracted | met |
+| Supervisor response at 1.2 V/µs (µs) | ≤ 0.2 (project row) | 0 | 0.109 | 0 | extracted | met |
+| Hold after the supply's return (µs) | ≥ 1 (project row) | 1.48 | 1.96 | 1.35 | extracted | met |
 | Supply current (µA) | ≤ 16 at tt | 14.1 |  |  | extracted | met |
-| Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.018 | extracted | met |
+| Power-down current (µA) | ≤ 0.2 at fast |  |  | 0.019 | extracted | met |
 | V_REF after a 1 ms supply ramp (mV) | 460 to 540 | 499.4 | 508.4 | 499.8 | extracted | met |
 | σ(V_REF), 30 mismatch samples at tt (mV) | ≤ 8 | 5.58 |  |  | extracted | met |
-| Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.473 | 0.499 | 0.500 | model and extracted | met |
+| Model against transistors, V_REF from −40 to 125 °C (mV) | ≤ 1 | 0.468 | 0.492 | 0.495 | model and extracted | met |
 | Model less transistors, line change (mV) | ≤ 0.5 (project row) | 0.036 | 0.017 | 0.104 | model and extracted | met |
-| Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.052 | 0.032 | 0.038 | model and extracted | met |
-| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.012 | 0.007 | 0.016 | model and extracted | met |
-| Model against transistors at trim codes 0 and 15, −40 to 125 °C (mV) | ≤ 1 (project row) | 0.620 | 0.660 | 0.638 | model and extracted | met |
+| Model less transistors, supply rejection at 10 kHz (dB) | ≤ 3 (project row) | 0.066 | 0.044 | 0.036 | model and extracted | met |
+| Model less transistors, wake time (%) | ≤ 20 (project row) | 0.008 | 0.007 | 0.015 | model and extracted | met |
+| Model against transistors at trim codes 0 and 15, −40 to 125 °C (mV) | ≤ 1 (project row) | 0.614 | 0.653 | 0.633 | model and extracted | met |
 | Trim: tilt and V_REF each move one way over the 16 codes (trim_monotonic) | 1 (project row) | 1 | 1 | 1 | extracted | met |
-| Trim: temperature coefficient at the best code (ppm/°C) | ≤ 42 (project row) | 31.4 | 31.4 | 36.3 | extracted | met |
-| Trim: temperature coefficient at the code the two-temperature rule picks (ppm/°C) | ≤ 45 (project row) | 31.4 | 31.4 | 37.0 | extracted | met |
-| Trim: the same in each of 30 mismatch samples at tt, worst (ppm/°C) | ≤ 45 (project row) | 34.7 |  |  | extracted | met |
-| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.6 | 44.3 | 49.6 | extracted core, `signoff run signoff/liaison_ref_core.toml` | met |
-| Phase margin with the drawn amplifier alone, phase_margin_amp (°) | ≥ 55 | 81.8 | 99.8 | 69.9 | extracted amplifier, `signoff run signoff/liaison_ref_amp.toml` | met |
+| Trim: temperature coefficient at the best code (ppm/°C) | ≤ 42 (project row) | 31.5 | 31.4 | 36.5 | extracted | met |
+| Trim: temperature coefficient at the code the two-temperature rule picks (ppm/°C) | ≤ 45 (project row) | 31.5 | 31.4 | 37.0 | extracted | met |
+| Trim: the same in each of 30 mismatch samples at tt, worst (ppm/°C) | ≤ 45 (project row) | 35.6 |  |  | extracted | met |
+| Temperature coefficient of the drawn core alone, tc_core (ppm/°C) | ≤ 200 | 35.6 | 46.6 | 49.7 | extracted core, `signoff run signoff/liaison_ref_core.toml` | met |
+| Phase margin with the drawn amplifier alone, phase_margin_amp (°) | ≥ 55 | 81.8 | 99.7 | 69.9 | extracted amplifier, `signoff run signoff/liaison_ref_amp.toml` | met |
+| Peak above settled V_REF after a pd pulse of 1 ns to 100 µs at sf, low R and C, 1.98 V, −40 °C, pd_pulse_crossing (mV) | ≤ 25 (project row) | 1.37 worst | | | extracted, `signoff run signoff/liaison_ref_crossing.toml` | met |
+| Supervisor release over 30 mismatch samples at ff, high R and C, 1.4 V, −40 °C: greatest sample / mean + 3σ (V) | ≤ 1.3 (project rows) | 1.254 / 1.265 | | | extracted, `signoff run signoff/liaison_ref_crossing.toml` | met |
 
 The overshoot, dip, pulse and supervisor rows are the project's own: the peak of V_REF above the
 value that a settled run at the same corner ends on, and the supervisor's budgets from the plan. So
@@ -112,22 +118,28 @@ are the four model rows on differences and the trim rows, whose reasons are in
 signoff/liaison_ref.toml. The model bench fits the core's own nodes at code 8, never V_REF, so its
 1 mV row tests the core's equation, and its trim row tests the model at codes 0 and 15, which the
 fit does not use. Every row of the specification is judged at trim code 8, the untrimmed design.
-Five planted faults are caught: the keep-alive left on in power-down (pd_current), one R3 segment
+Six planted faults are caught: the keep-alive left on in power-down (pd_current), one R3 segment
 too many (model), the hold capacitor drawn a tenth of its width (uvlo_hold), one R1 segment left out
-of the drawn core (LVS) and the trim groups of bits 1 and 2 typed in each other's place
-(trim_monotonic).
+of the drawn core (LVS), the trim groups of bits 1 and 2 typed in each other's place
+(trim_monotonic) and the amplifier's tail switch left out of the power-down cell
+(pd_pulse_crossing). The same slip on nb's switch is not caught, because nb decays inside the hold
+once the other nodes are set (doc/failures/power-down-state.rst).
 
 The trim (trim[3:0], doc/datasheet.md, "Trim") takes the temperature coefficient at tt from 35.7 to
-31.4 ppm/°C, and over 30 mismatch samples at tt from 25.5 to 55.9 ppm/°C untrimmed to 25.5 to
-34.7 ppm/°C, with each sample trimmed by a rule from two readings at code 8, at −40 and 125 °C. Its
-range covers code 8's tilt and 3σ of mismatch on both sides at tt only, and a trimmed part spreads
-more in V_REF (σ 8.1 mV against 5.6 mV at code 8 in the same samples).
+31.5 ppm/°C, and over 30 mismatch samples at tt, which spread it from 25.5 to 55.9 ppm/°C
+untrimmed (run D6 on 131925c), to at most 35.6 ppm/°C in the sign-off run on 0257e30, with each
+sample trimmed by a rule from two readings at code 8, at −40 and 125 °C. The new devices of this
+step changed which mismatch draws each device gets, so the samples differ from D6's. The range
+covers code 8's tilt and 3σ of mismatch on both sides at tt only, and a trimmed part spreads more in
+V_REF (σ 8.1 mV against 5.6 mV at code 8 in D6's samples).
 
-Against the last run before the trim (commit 92f05ca) the wake-up at slow moved from 8.1 to 9.7 µs
-and the pd pulse peak at slow from 4.7 to 8.7 mV. The model bench's tighter-tolerance run of the
-same wake-up moved only from 8.84 to 8.81 µs, so most of the first is solver error at ngspice's
-default tolerance; the second was not traced. The σ of 30 mismatch samples fell from 6.63 to
-5.58 mV, within the sampling spread of a σ from 30 samples (about 13 %).
+Against the last landed run (commit 06ffc6e) the wake-up at slow moved from 9.7 to 9.1 µs and the
+10 µs ramp wake at slow from 16.5 to 15.9 µs, the supply rejection fell by 0.5 to 0.6 dB at every
+corner (the new port m and its wire load, design review DR36), and tc_core at slow rose from 44.3 to
+46.6 ppm/°C. That last one is the DC temperature sweep of the core's own configuration landing on
+two points 0.5 and 0.6 mV off its curve, at −33 and 109 °C, after the supervisor's b switch was
+added; the same sweep in the macro's configuration reads 44.4 ppm/°C (doc/failures/operating-point-fallback.rst).
+The pd pulse rows now run at trtol 1, so their figures are not comparable with the earlier 8.7 mV.
 The hold adds 1.3 to 1.9 µs to every wake-up, so the 5 µs stretch is now missed at tt as well.
 
 ![V_REF against temperature](doc/vref_temperature.png) ![Supply rejection](doc/psrr_frequency.png)
@@ -155,21 +167,34 @@ right edge.
 The amplifier is 158.9 × 89.8 µm, 14,262 µm². Its native pair is split into w = 4 fingers crossed
 over two rows about one centroid, in hvi 3 µm from the n-well, the mirror load is drawn as ABBA
 halves, the output units have a row of their own, and the sinks and tails alternate in one row.
-RZ's 14 segments form one array with a dummy at each end beside the 70 × 70 µm Cc. Both cells pass
+RZ's 14 segments form one array with a dummy at each end beside the 70 × 70 µm Cc. The mirror gate m
+and the tail are labelled on met3 too, because the power-down cell sets them. Both cells pass
 DRC (KLayout and Magic), LVS and extraction. The pictures are made by `make layout-png`.
 
 ### Crossings, spread and mismatch
 
-`make crossings` runs op, wake, ramp, loop and psrr at twelve crossings of process, passives and
-temperature at 1.4 V, the 1 ms pd edge, the 0.2 µs pd pulse and a 0.05 µs runt at tt, slow and
-fast, and the supervisor's bench at all fifteen, with the core and amplifier extracted.
-doc/crossings.md records every figure, misses included. Every case printed every figure and none is
-outside its limit. V_REF stays between 470.1 mV (sf, high R and C, 125 °C) and 532.2 mV (fs, low R
-and C, 125 °C), so 10.1 mV are left below the window and 7.8 mV above it, against the 10 mV we aimed
-for. The 62 mV spread is wider than 80 − 2 × 10 mV, so no centring gives 10 mV on both sides. The
-slowest crossing wakes from a 10 µs ramp in 19.1 µs (ss, high R and C, 125 °C), the lowest phase
-margin is 67.3°, and the largest overshoot is 20.2 mV, after the 10 µs ramp at sf with low R and C,
-125 °C. The supervisor releases at 0.91 to 1.25 V and asserts at 0.81 to 1.14 V over all fifteen.
+`make crossings` runs op, wake, ramp, loop and psrr at 21 crossings of process, passives,
+temperature and supply (the sf and fs crossings at 1.4 and 1.98 V, and five more at 1.4 V), the 1 ms
+pd edge, the 0.2 µs pd pulse and a 0.05 µs runt at tt, slow and fast, the supervisor's bench at all
+24, and the supervisor with 30 mismatch samples at each of the eight cold corners at 1.4 V, with the
+core and amplifier extracted. doc/crossings.md records every figure, misses included; the run on
+69a3078 printed every figure and none is outside its limit. V_REF stays between 470.1 mV (sf, high
+R and C, 125 °C, 1.4 V) and 533.3 mV (fs, low R and C, 125 °C, 1.98 V), so 10.1 mV are left below
+the window and 6.7 mV above it, against the 10 mV we aimed for. The 63 mV spread is wider than
+80 − 2 × 10 mV, so no centring gives 10 mV on both sides. The slowest crossing wakes from a 10 µs
+ramp in 18.3 µs (ss, high R and C, 125 °C), the lowest phase margin is 66.8°, and the largest
+overshoot is 15.7 mV, after the 10 µs ramp at ff with low R and C, 125 °C. The supervisor releases
+at 0.90 to 1.23 V and asserts at 0.82 to 1.14 V over all 24, and over 30 samples the mean plus 3σ
+of the release is 1.265 V at most (ff, −40 °C).
+
+`make pd-length` runs pd pulses of 1 ns to 100 µs on the settled reference at tt, slow, fast and
+all 21 crossings, and reads every state node just before the switches let go after 10 ns and after
+3 ms of power-down (266 runs, doc/brownout.md). Before the power-down switches of nb, k, m, tail and
+the stacks' feet were added, the overshoot moved with the length (9.5 to 36.7 mV at sf with low R
+and C, 1.98 V, −40 °C, where 100 µs was the one miss of 264 pulses). After them it reads at most
+15.1 mV anywhere (ff with low R and C, 125 °C), within 1.1 mV over the lengths from 10 ns on at
+every corner but one (ff with low R and C, −40 °C: 4.2 to 6.7 mV, not traced), and 1.29 to 1.37 mV
+at that crossing. A 1 ns pulse with 1 ns edges asserted the buffer everywhere.
 
 `make brownout` sweeps supply dips from 0 to 1.3 V in 50 mV steps, held 0.2 to 100 µs, at tt, slow
 and fast, the 20 µs dips at the eight sf and fs crossings, the same dips with pd held high, and pd
@@ -208,11 +233,17 @@ The tests and the layout need python3 with numpy, pytest and gdstk 1.0.3, and th
     make spread      # the recorded spread run, doc/spread.md (not in CI)
     make mismatch    # 300 mismatch samples and their split, doc/mismatch.md (not in CI)
     make brownout    # the recorded supply-dip sweep, doc/brownout.md (not in CI; SECTION and TITLE name its section)
+    make pd-length   # the recorded pd length sweep and node table, doc/brownout.md (not in CI; LENGTH_SECTION and LENGTH_TITLE)
     make plots       # the curves and layout pictures in doc/ (not in CI)
 
-On commit 06ffc6e CI's `make test` took 58 min on 8 cores: 33 min for the rows of the sign-off
-configuration, 21 min for its planted faults and under 3 min for the two drawn cells. That is past
-the 30 minutes that CI aims at.
+On commit 0257e30 a clean clone's `.ci/run`, with an empty HOME, took 31.7 min of wall time and
+150 min of CPU on 8 cores (`time`'s user figure), with another recorded run sharing the machine for
+its first 15 minutes: 16 min for the rows of the sign-off configuration, 11 min for its planted
+faults, and about 2 min each for the drawn core and the crossing configuration and under a minute for
+the drawn amplifier. The CPU figure
+before this step was 115 min; the wider pd pulse row, the crossing configuration with its 30
+supervisor samples and its fault account for most of the rise. That is past the 30 minutes that CI
+aims at.
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/liaison_ref.toml BENCH --corner tt`, after `make model`, because every
@@ -227,6 +258,6 @@ simulation of that configuration loads the compiled model.
 | model/ | `liaison_ref.va`, the Verilog-A model, and its cards at the three corners |
 | bench/ | ngspice decks, one per bench, with the shared conditions in `conditions.inc`; `measure.py` for the transient figures; `model.py`, the model bench; the crossings, spread, supply-dip and mismatch runs |
 | char/ | device characterisation (`characterise.py`) and the resistor solve (`solve.py`) for the built core's 10/5 NMOS unit and 1.41 × 20 µm segment at tt, ss and ff, with the solved counts beside the centred ones in `tables/built`, and the first cut's 5/10 unit in `tables/first_cut` (`--unit first-cut`) |
-| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| signoff/ | the four sign-off configurations (the macro, the drawn core, the drawn amplifier and the crossing that once missed), the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs we write, tests/faults the planted faults |
 | doc/ | the datasheet, design review table, design failure notes, the crossings, spread and mismatch records, and the plots with their scripts |
