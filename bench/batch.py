@@ -24,7 +24,8 @@ class Run:
     fault: str = ""  # why the run gave no figures, or ""
     netlists: str = ""  # what signoff sim says it simulated, such as "Schematic of liaison_ref_amp"
     at: str = ""  # deck parameters set with --at, such as "t_width=5e-8" or "dip=0.6 dip_hold=2e-05", or ""
-    samples: list = dataclasses.field(default_factory=list)  # the post script's figures of each mismatch sample
+    sample_count: int = 0  # mismatch samples asked for, 0 for a nominal run
+    samples: list = dataclasses.field(default_factory=list)  # the post script's figures of each sample that ran
 
 
 def corners(config):
@@ -159,13 +160,16 @@ def simulate(config, bench, corner, folder, at="", samples=0):
     try:
         result = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
-        return [Run(bench, corner, folder, fault=f"signoff sim ran over {timeout} s", at=point) for point in wanted]
-    runs = [parse(bench, corner, folder, result.stdout + result.stderr, point) for point in wanted]
-    if samples and not runs[0].fault:
-        try:
-            runs[0].samples = read_samples(folder, bench, corner, samples)
-        except ValueError as error:
-            runs[0].fault, runs[0].figures = str(error), {}
+        runs = [Run(bench, corner, folder, fault=f"signoff sim ran over {timeout} s", at=point) for point in wanted]
+    else:
+        runs = [parse(bench, corner, folder, result.stdout + result.stderr, point) for point in wanted]
+    if samples:
+        runs[0].sample_count = samples
+        if not runs[0].fault:
+            try:
+                runs[0].samples = read_samples(folder, bench, corner, samples)
+            except ValueError as error:
+                runs[0].fault, runs[0].figures = str(error), {}
     return runs
 
 
@@ -186,8 +190,7 @@ def run_all(config, cases, base, workers=WORKERS):
     if len(set(folders)) != len(folders):
         raise ValueError("two cases share a run folder")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, config, bench, corner, folder, at, samples) if samples
-                   else pool.submit(simulate, config, bench, corner, folder, *([at] if at else []))
+        futures = [pool.submit(simulate, config, bench, corner, folder, **({"at": at} if at else {}), **({"samples": samples} if samples else {}))
                    for (bench, corner, at, samples), folder in zip(cases, folders)]
         runs = []
         for future in futures:

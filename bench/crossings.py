@@ -70,7 +70,7 @@ def cases():
 
 
 def key(run):
-    if run.samples:
+    if run.sample_count:
         return (run.bench, run.corner, "samples")
     return (run.bench, run.corner, run.at) if run.at else (run.bench, run.corner)
 

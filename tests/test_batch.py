@@ -128,7 +128,8 @@ def crossing_runs():
         if bench == "uvlo":
             figures = dict(UVLO_FIGURES)
         samples = [{**UVLO_FIGURES, "release_v": 1.1 + 0.001 * number} for number in range(rest[1])] if len(rest) > 1 else []
-        run = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures, at=rest[0] if rest else "", samples=samples)
+        run = batch.Run(bench, corner, f"build/crossings/{bench}.{corner}", figures, at=rest[0] if rest else "",
+                        sample_count=len(samples), samples=samples)
         runs[crossings.key(run)] = run
     return runs
 
@@ -169,6 +170,15 @@ def test_release_spread_without_samples_is_noted():
     assert table.broken == 2
     assert "29 samples, not 30" in table.notes[0] and "release_v" in table.notes[1]
     assert sum("failed (" in line or "no figure (" in line for line in lines) == 2
+
+
+def test_a_failed_sample_run_keeps_its_own_key():
+    runs = crossing_runs()
+    failed = batch.Run("uvlo", "slow", "build/crossings/uvlo.slow.samples30", fault="signoff sim ran over 55800 s", sample_count=30)
+    assert crossings.key(failed) == ("uvlo", "slow", "samples") != crossings.key(runs["uvlo", "slow"])
+    runs[crossings.key(failed)] = failed
+    line, table = spread_row(runs, "slow")
+    assert "failed (1)" in line and "ran over" in table.notes[0] and table.broken == 1
 
 
 def test_samples_read_from_the_post_logs(tmp_path, monkeypatch):
