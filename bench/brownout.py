@@ -93,6 +93,13 @@ class Sheet:
             self.notes.append(text)
         return self.notes.index(text) + 1
 
+    def closing(self, name):
+        """The notes on runs without a figure, the counts and the section's end mark."""
+        lines = ["### Runs without a figure", ""]
+        lines += [f"{number}. {text}" for number, text in enumerate(self.notes, 1)] or ["Every run printed every figure."]
+        return lines + ["", f"Runs: {len(self.runs)}. Runs without a figure: {len(self.broken)}. "
+                            f"Runs with a figure outside its limit: {len(self.missed)}.", f"<!-- end of section {name} -->"]
+
     def failed(self, bench, corner, at, figures):
         """Whether the run gave no figure or one outside its limit."""
         key = (bench, corner, at)
@@ -174,11 +181,8 @@ def section(name, title, runs, command, revision):
               "", "### Wake-up (µs) / overshoot (mV) after a pd pulse", "",
               *table(sheet, "Width (ns)", [(nanoseconds(width), width) for width in WIDTHS], [(corner, corner) for corner in CORNERS],
                      lambda width, corner: sheet.cell("pd_pulse", corner, pulse(width), PULSE)),
-              "", "### Runs without a figure", ""]
-    lines += [f"{number}. {text}" for number, text in enumerate(sheet.notes, 1)] or ["Every run printed every figure."]
-    lines += ["", f"Runs: {len(sheet.runs)}. Runs without a figure: {len(sheet.broken)}. "
-                  f"Runs with a figure outside its limit: {len(sheet.missed)}.", f"<!-- end of section {name} -->"]
-    return lines, sheet
+              ""]
+    return lines + sheet.closing(name), sheet
 
 
 def preamble():

@@ -69,9 +69,8 @@ def length(width):
 
 def shortest_asserting(sheet, corner):
     """The shortest width whose run held the buffer for some time, or None when no run at the corner did."""
-    held = [(float(width), width) for width in WIDTHS
-            if not sheet.runs["pd_pulse", corner, pulse(width)].fault
-            and (sheet.runs["pd_pulse", corner, pulse(width)].figures.get("held_us") or 0) > 0]
+    runs = [(float(width), width, sheet.runs["pd_pulse", corner, pulse(width)]) for width in WIDTHS]
+    held = [(seconds, width) for seconds, width, run in runs if not run.fault and (run.figures.get("held_us") or 0) > 0]
     return min(held)[1] if held else None
 
 
@@ -132,11 +131,7 @@ def section(name, title, runs, command, revision):
     late = [f"{corner} ({length(width)})" if width else f"{corner} (none)" for corner, width in shortest.items() if width != WIDTHS[0]]
     lines.append(f"The shortest pulse, {length(WIDTHS[0])}, asserted the buffer at every corner and crossing." if not late
                  else f"The shortest pulse that asserted the buffer was longer than {length(WIDTHS[0])} at " + ", ".join(late) + ".")
-    lines += ["", "### Runs without a figure", ""]
-    lines += [f"{number}. {text}" for number, text in enumerate(sheet.notes, 1)] or ["Every run printed every figure."]
-    lines += ["", f"Runs: {len(sheet.runs)}. Runs without a figure: {len(sheet.broken)}. "
-                  f"Runs with a figure outside its limit: {len(sheet.missed)}.", f"<!-- end of section {name} -->"]
-    return lines, sheet
+    return lines + [""] + sheet.closing(name), sheet
 
 
 def main(argv=None):
