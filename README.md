@@ -44,12 +44,14 @@ The supply supervisor (uvlo) asserts uv while vdd is below its threshold, 1.00 V
 device is one pfet_01v8 with the whole supply as V_SG, against a copy of a long pfet_01v8_lvt stack's
 current, so the threshold moves only about 0.33 V over process and −40 to 125 °C, and it has 70 to
 94 mV of hysteresis. The bias diode and its two copies are 12 µm² each, so that mismatch keeps the
-release under 1.3 V at 3σ at every corner. The power-down cell restores pd to the rails, joins it with uv, and holds the
-join for 1.1 to 2.0 µs after both are low before its Schmitt buffer releases the switches. So a
-supply dip that the supervisor sees, and a pd pulse of any width, end in a whole power-down cycle and
-an ordinary wake-up. We chose a supervisor over a start-up that cannot leave vg low, because the
-top of the dip band that overshoots stays between 0.75 and 0.95 V at every corner and crossing
-(doc/brownout.md), which leaves room for a threshold of about 0.8 to 1.25 V.
+release under 1.3 V at 3σ at every corner. The power-down cell restores pd to the rails, joins it
+with uv, and holds the power-down for 1.0 to 1.9 µs after pd falls at tt, slow and fast, and 0.9 µs
+at the low-R crossings (extracted, the pd length record on 69a3078 in doc/brownout.md), before its
+Schmitt buffer releases the switches. So a supply dip that the supervisor sees, and a pd pulse of any
+width, end in a whole power-down cycle and an ordinary wake-up. We chose a supervisor over a
+start-up that cannot leave vg low, because the top of the dip band that overshoots stays between
+0.75 and 0.95 V at every corner and crossing (doc/brownout.md), which leaves room for a threshold of
+about 0.8 to 1.25 V.
 
 ## Ports
 
@@ -58,7 +60,7 @@ top of the dip band that overshoots stays between 0.75 and 0.95 V at every corne
 | vdd | supply | 1.4 to 1.98 V, 1.8 V nominal |
 | vss | ground | |
 | pd | input | power-down, active high, CMOS levels of vdd |
-| vref | output | about 0.5 V, for 5 pF and one input gate, held at vss in power-down |
+| vref | output | about 0.5 V, held at vss in power-down. Needs its 5 pF capacitor and takes one input gate. With less capacitance the start-up's kicks during a wake-up reach vref |
 | trim3 to trim0 | input | trim code of R2, binary, trim3 the most significant; CMOS levels of vdd, static. Code 8 (1000) is the untrimmed design, and each step down raises V_REF by about 4 mV and lowers its tilt by about 6.4 ppm/°C at tt |
 
 ## Results
@@ -140,14 +142,14 @@ corner (the new port m and its wire load, design review DR36), and tc_core at sl
 two points 0.5 and 0.6 mV off its curve, at −33 and 109 °C, after the supervisor's b switch was
 added; the same sweep in the macro's configuration reads 44.4 ppm/°C (doc/failures/operating-point-fallback.rst).
 The pd pulse rows now run at trtol 1, so their figures are not comparable with the earlier 8.7 mV.
-The hold adds 1.3 to 1.9 µs to every wake-up, so the 5 µs stretch is now missed at tt as well.
+The hold adds 1.0 to 1.9 µs to every wake-up, so the 5 µs stretch is now missed at tt as well.
 
 ![V_REF against temperature](doc/vref_temperature.png) ![Supply rejection](doc/psrr_frequency.png)
 ![Wake-up](doc/wake.png) ![V_REF at three trim codes](doc/vref_trim.png)
 
 The curves are made by `make plots` from `signoff sim` runs of the models configuration, so they are
 extracted, and the model is drawn beside the transistors. After pd's release V_REF stays at zero
-through the hold, 1.3 to 1.9 µs, and the steps that follow are the start-up firing again before it
+through the hold, 1.0 to 1.9 µs, and the steps that follow are the start-up firing again before it
 lets go (doc/design_review.rst, DR14).
 
 ### The drawn cells
@@ -192,9 +194,12 @@ all 21 crossings, and reads every state node just before the switches let go aft
 3 ms of power-down (266 runs, doc/brownout.md). Before the power-down switches of nb, k, m, tail and
 the stacks' feet were added, the overshoot moved with the length (9.5 to 36.7 mV at sf with low R
 and C, 1.98 V, −40 °C, where 100 µs was the one miss of 264 pulses). After them it reads at most
-15.1 mV anywhere (ff with low R and C, 125 °C), within 1.1 mV over the lengths from 10 ns on at
-every corner but one (ff with low R and C, −40 °C: 4.2 to 6.7 mV, not traced), and 1.29 to 1.37 mV
-at that crossing. A 1 ns pulse with 1 ns edges asserted the buffer everywhere.
+15.1 mV at tt, slow, fast and the 21 crossings of the crossings record (ff with low R and C,
+125 °C), within 1.1 mV over the lengths from 10 ns on at every corner but one (ff with low R and C,
+−40 °C: 4.2 to 6.7 mV, not traced), and 1.29 to 1.37 mV at sf with low R and C, 1.98 V, −40 °C. A
+1 ns pulse with 1 ns edges asserted the buffer in every run of the sweep. ss with low R and C at
+1.98 V and −40 °C, which the crossings record does not hold, overshoots by more than 25 mV after any
+pd pulse or release (doc/datasheet.md, "Known limits", and signoff/pending).
 
 `make brownout` sweeps supply dips from 0 to 1.3 V in 50 mV steps, held 0.2 to 100 µs, at tt, slow
 and fast, the 20 µs dips at the eight sf and fs crossings, the same dips with pd held high, and pd

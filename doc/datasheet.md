@@ -14,8 +14,9 @@ segments above, the untrimmed design, and every figure outside the trim section 
 A two-stage Miller amplifier holds the two core nodes equal, a start-up cell kicks the loop out of
 its zero-current state and lets go on a copy of the core current, and a power-down cell stops every
 branch and holds the output at vss. A supply supervisor puts the macro in power-down while vdd is
-below about 1.0 V, and a hold keeps every power-down, from pd or from the supervisor, for at least
-1 µs after both are released, so that a supply dip or a pd runt always ends in an ordinary wake-up.
+below about 1.0 V, and a hold keeps every power-down, from pd or from the supervisor, for about
+1 µs (0.9 µs at the least, extracted, D9) after both are released, so that a supply dip or a pd
+runt always ends in an ordinary wake-up.
 In power-down every node that could keep charge is set by a switch, so a power-down of any length,
 from a 1 ns pulse to hours, ends in the same wake-up. There is no clock and no logic. The macro wakes within 20 µs of pd's release or of the supply's
 return.
@@ -26,8 +27,8 @@ return.
 |---|---|---|---|---|
 | vdd | supply | 1.4 V | 1.98 V | 1.8 V nominal |
 | vss | ground | 0 V | 0 V | ground and substrate |
-| pd | input | 0 V | vdd | power-down, active high, from CMOS logic on vdd. Restored to the rails by two inverters (threshold below), then held for at least 1 µs and buffered by a Schmitt trigger, so slow edges and runts are allowed |
-| vref | output | 460 mV | 540 mV | reference while enabled, at every corner, at code 8. Held at vss in power-down. Rated for 5 pF and one input gate |
+| pd | input | 0 V | vdd | power-down, active high, from CMOS logic on vdd. Restored to the rails by two inverters (threshold below), then held for about 1 µs (0.9 µs at the least) and buffered by a Schmitt trigger, so slow edges and runts are allowed |
+| vref | output | 460 mV | 540 mV | reference while enabled, at every corner, at code 8. Held at vss in power-down. Needs its 5 pF capacitor and takes one input gate. With less capacitance the start-up's kicks during a wake-up reach vref |
 | trim3 to trim0 | input | 0 V | vdd | trim code of R2, binary, trim3 the most significant. Static CMOS levels of vdd, each into one inverter of 1/0.5 µm devices. A high bit keeps its group of 2, 4, 8 or 16 segments in R2. Code 8 (1000) is the untrimmed design |
 
 vref is a high-impedance output (R3 is about 108 kΩ), so it must drive gates and capacitance only.
@@ -150,12 +151,13 @@ amplifier's mirror gate m and its tail go to vdd, and so do the feet of the star
 The supervisor's bias gate goes to vss while pd is high and its bias brings it back during the
 hold. Read 30 ns before the switches let go, every other node stands within 1 mV of the same value
 after 10 ns and after 3 ms of power-down (doc/brownout.md, D9), and pd pulses of 1 ns to 100 µs wake
-alike at every corner and crossing (next section). pd is restored to the rails by two inverters,
-so it has no input hysteresis of its own (42 mV at slow, none at tt and fast). After pd falls the
-hold keeps the switches on for 1.3 to 1.9 µs (the supervisor's hold row), and a Schmitt trigger
-then releases them, so a slow or noisy pd edge only restarts the hold. On release the start-up pulls
-vg down until a quarter-unit copy of the core current lifts its sense node, and the loop settles from
-there. It fires 3 to 5 times before it lets go for good, which shows as steps in the wake-up curve
+alike at tt, slow, fast and the 21 crossings of the crossings record (next section). pd is restored
+to the rails by two inverters, so it has no input hysteresis of its own (42 mV at slow, none at tt
+and fast). After pd falls the hold keeps the switches on for 1.0 to 1.9 µs at tt, slow and fast, and
+for 0.9 µs at the least at the crossings with low R and C (D9), and a Schmitt trigger then releases
+them, so a slow or noisy pd edge only restarts the hold. On release the start-up pulls vg down
+until a quarter-unit copy of the core current lifts its sense node, and the loop settles from there.
+It fires 3 to 5 times before it lets go for good, which shows as steps in the wake-up curve
 below, and the peak above the final value stays under 5 mV at every corner. The hold is part of
 every wake-up figure, so the stretch goal of 5 µs is now missed at all three corners. Three attempts
 at a start-up that lets go once are recorded in doc/failures/wake-stretch.rst.
@@ -171,9 +173,9 @@ figure by 0.03 µs and the default-tolerance one by 1.6 µs.
 The supervisor (liaison_ref_uvlo) compares the supply with the V_SG of one pfet_01v8 that carries a
 copy of a long pfet_01v8_lvt stack's current. Below its threshold uv is asserted, and uv joins pd
 ahead of the hold and the Schmitt buffer, so the macro sits in its power-down state. When both pd and
-uv are low again the hold keeps the switches on for at least 1 µs more, and the macro then wakes as
-it does from a pd release. A supply dip, a pd runt and a pd pulse of any width therefore all end in a
-whole power-down cycle. The supervisor's bias is cut in power-down.
+uv are low again the hold keeps the switches on for about 1 µs more (0.9 µs at the least), and the
+macro then wakes as it does from a pd release. A supply dip, a pd runt and a pd pulse of any width
+therefore all end in a whole power-down cycle. The supervisor's bias is cut in power-down.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -220,10 +222,11 @@ not run again; the dip rows of S1 read as they did within 2 mV.
 
 Before this step a pd pulse on the running reference woke from a state that depended on its length,
 and at sf with low R and C, 1.98 V and −40 °C a 100 µs pulse overshot by 36.7 mV (D8). Every node
-that keeps charge is now set in power-down, and over pulses of 1 ns to 100 µs at every corner and
-crossing the overshoot reads at most 15.1 mV, at ff with low R and C, 125 °C, and the wake-up at most
-11.5 µs (D9). A 1 ns pulse with 1 ns edges asserts the buffer at every corner, and holds the macro in
-power-down for 0.9 to 1.9 µs.
+that keeps charge is now set in power-down, and over pulses of 1 ns to 100 µs at tt, slow, fast and
+the 21 crossings of the crossings record the overshoot reads at most 15.1 mV, at ff with low R and C,
+125 °C, and the wake-up at most 11.5 µs (D9). A 1 ns pulse with 1 ns edges asserted the buffer in
+every run of that sweep, and held the macro in power-down for 0.9 to 2.0 µs. ss with low R and C at
+1.98 V and −40 °C is not in that record and overshoots by more than 25 mV (known limits).
 
 ## Stability
 
@@ -464,7 +467,11 @@ slope is taken at 1.8 V, so it is a tangent over the 1.4 to 1.98 V range.
 - pd pulses wake alike at every length at each corner, within 1.1 mV from 10 ns on, except at ff
   with low R and C, −40 °C, where the overshoot moves between 4.2 and 6.7 mV with the length
   (doc/brownout.md); this was not traced.
-- The stretch wake-up of 5 µs is missed at every corner, because the hold adds 1.3 to 1.9 µs, and
+- At ss with low R and C, 1.98 V and −40 °C a pd pulse of any length or a pd release overshoots by
+  more than the 25 mV project row for a few microseconds. The wake-up stays within 20 µs. The
+  crossings record holds ss with low R and C at 1.4 V only, so no recorded run gives this case's
+  figures (signoff/pending).
+- The stretch wake-up of 5 µs is missed at every corner, because the hold adds 1.0 to 1.9 µs, and
   after a supply ramp at slow.
 - A supply dip that stays above the supervisor's assert level (0.87 V at fast, 1.00 V at tt) is
   ridden through by the loop and can leave up to 15 mV of overshoot.
